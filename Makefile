@@ -1,0 +1,55 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+BLOCKS := cmp_pair ota mdac clkgen bias
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+CONFIG := signoff/weytrip.toml
+
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+
+.PHONY: all netlists setup check test signoff trip convert sndr clean
+
+all: netlists build/sequencer/sequencer.so
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero even on success, so the netlist itself is checked
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	-@xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no netlist for $*, see $(@D)/$*.log"; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all test signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
+
+-include mk/*.mk
+
+# sequencer for d_cosim: the steps of ngspice's vlnggen script, with the link step that it skipped here
+COSIM_SRC := $(shell ngspice --version >/dev/null 2>&1 && dirname $$(readlink -f $$(which ngspice)))/../share/ngspice/scripts/src
+SEQUENCER_RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
+COSIM_DIR := build/sequencer/obj
+
+build/sequencer/sequencer.so: $(SEQUENCER_RTL)
+	@rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	verilator --Mdir $(COSIM_DIR) --prefix Vlng --CFLAGS -fpic --cc $(SEQUENCER_RTL) > build/sequencer/verilator.log
+	@for pair in IN:inputs OUT:outputs INOUT:inouts; do \
+		file=$(COSIM_DIR)/$${pair#*:}.h; echo '/* generated from Vlng.h */' > $$file; \
+		sed -n -e "s/.*VL_$${pair%:*}\([0-9]*\)(&\([^;]*\));.*/VL_DATA(\1,\2)/p" $(COSIM_DIR)/Vlng.h >> $$file; done
+	verilator --Mdir $(COSIM_DIR) --prefix Vlng --CFLAGS -I$(abspath $(COSIM_SRC)) --CFLAGS -fpic --cc --build --exe \
+		$(COSIM_SRC)/verilator_main.cpp $(COSIM_SRC)/verilator_shim.cpp $(SEQUENCER_RTL) >> build/sequencer/verilator.log
+	g++ --shared $(COSIM_DIR)/verilator_shim.o $(COSIM_DIR)/verilated.o $(COSIM_DIR)/verilated_threads.o \
+		$(COSIM_DIR)/Vlng__ALL.a -pthread -lpthread -o $@

@@ -1,0 +1,48 @@
+weytrip convert bench, one DC input a run
+.include $ROOT/spice/weytrip.spice
+
+.param vin=0.12207
+.param vcm={vdd/2}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vrefp_source vrefp_s 0 {vcm+0.25}
+vrefn_source vrefn_s 0 {vcm-0.25}
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+ibias vdda ibias 5u
+
+* input through the source impedance
+vinp_source vinp_s 0 {vcm+vin/2}
+vinn_source vinn_s 0 {vcm-vin/2}
+rinp vinp_s vinp 500
+rinn vinn_s vinn 500
+
+* 1 MHz clock with 1 ns edges, high first
+vclock clock_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+rclock clock_s clk 50
+vreset rst_n 0 pwl(0 0 1.2u 0 1.201u {vdd})
+
+xdut vdda 0 vinp vinn vrefp vrefn ibias clk dhi dlo amp_a in_a hold dp dn weytrip
+
+* sequencer in Verilator
+ainputs [clk rst_n dhi dlo] [clk_d rst_d dhi_d dlo_d] to_logic
+.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n
+asequencer [clk_d rst_d dhi_d dlo_d] [amp_a_d in_a_d hold_d dp_d dn_d valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] null sequencer
+.model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so" delay=0.5n
+aselects [amp_a_d in_a_d hold_d dp_d dn_d] [amp_a in_a hold dp dn] to_analog
+acode [valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [valid b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+
+bcode code 0 v=(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6)+128*v(b7)+256*v(b8))/{vdd}
+
+.save v(code) v(valid) i(vdda) v(dhi) v(dlo) v(xdut.outp) v(xdut.outn)
+.tran 2n 10.7u
+
+* one conversion runs from 1 to 11 us, its code is out at 10.5 us
+.meas tran code_read find v(code) at=10.65u
+.meas tran code_ideal param='floor(256*(vin/0.5+1))'
+.meas tran code_error_lsb param='abs(code_read-code_ideal)'
+.meas tran supply_current avg i(vdda) from=0.7u to=10.7u
+.meas tran power_uw param='-supply_current*vdd*1e6'
+.end

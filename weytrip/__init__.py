@@ -1,0 +1,1 @@
+"""Measurement and run helpers of the weytrip cyclic ADC macro."""

@@ -1,0 +1,80 @@
+"""Running a bench deck by hand, outside signoff, at any process, supply and temperature.
+
+The deck body is the bench as committed in benches/: it instantiates the cells by name and holds no
+models. The kit's corner libraries, the temperature, vdd and the cells' netlists are added here, in
+the same way that signoff adds them, so a hand run and a signoff run simulate the same circuit.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_folder():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+
+def header(process, vdd, temp, seed=None):
+    """Model libraries of one corner, with mismatch when a seed is given."""
+    if process not in PASSIVES:
+        raise SimulationError(f"process {process!r} is not one of {', '.join(PASSIVES)}")
+    models = kit_folder() / "models"
+    end = "_mismatch" if seed else ""
+    passive = PASSIVES[process]
+    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{passive}{end}",
+                "CAP": f"cap_{passive}{end}", "HBT": f"hbt_{passive}{end}",
+                "DIO": f"dio_{process}"}
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".option seed={seed or 1} method=gear reltol=1e-4", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted((kit_folder() / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def netlists(names):
+    paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in names]
+    if missing := [path for path in paths if not path.is_file()]:
+        raise SimulationError(f"no netlist {missing[0]}; run make first")
+    return paths
+
+
+def run(deck, folder, process, vdd, temp, cells, seed=None, params=None, minutes=10):
+    """Run a bench deck in its own folder and return the log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).split("\n")
+    body = [lines[0], header(process, vdd, temp, seed)]
+    body += [f'.include "{path}"' for path in netlists(cells)]
+    body += [line for line in lines[1:] if line.strip().lower() != ".end"]
+    body += [f".param {name}={value}" for name, value in (params or {}).items()]
+    body.append(".end\n")
+    path = folder / "run.sp"
+    path.write_text("\n".join(body))
+    spiceinit(folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish {path} within {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        found = ERRORS.search(log)
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {path}: {reason}; see {folder / 'run.log'}")
+    return log

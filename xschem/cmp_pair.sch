@@ -1,0 +1,314 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -720 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -680 0 0 {name=p4 lab=inn}
+C {ipin.sym} -400 -640 0 0 {name=p5 lab=refp}
+C {ipin.sym} -400 -600 0 0 {name=p6 lab=refn}
+C {ipin.sym} -400 -560 0 0 {name=p7 lab=lat}
+C {ipin.sym} -400 -520 0 0 {name=p8 lab=p1}
+C {ipin.sym} -400 -480 0 0 {name=p9 lab=p1b}
+C {ipin.sym} -400 -440 0 0 {name=p10 lab=vtail}
+C {opin.sym} -400 -400 0 0 {name=p11 lab=dhi}
+C {opin.sym} -400 -360 0 0 {name=p12 lab=dlo}
+T {upper comparator, trips at +VREF/4} 0 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M9_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -570 0 0 {name=l_m9_hi_d lab=outa_hi}
+C {lab_pin.sym} -20 -600 0 0 {name=l_m9_hi_g lab=lat}
+C {lab_pin.sym} 20 -630 0 0 {name=l_m9_hi_s lab=vdda}
+C {lab_pin.sym} 20 -600 0 0 {name=l_m9_hi_b lab=vdda}
+T {output reset} 50 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M10_hi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -570 0 0 {name=l_m10_hi_d lab=outa_hi}
+C {lab_pin.sym} 180 -600 0 0 {name=l_m10_hi_g lab=outb_hi}
+C {lab_pin.sym} 220 -630 0 0 {name=l_m10_hi_s lab=vdda}
+C {lab_pin.sym} 220 -600 0 0 {name=l_m10_hi_b lab=vdda}
+T {latch pmos} 250 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M11_hi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -570 0 0 {name=l_m11_hi_d lab=outb_hi}
+C {lab_pin.sym} 380 -600 0 0 {name=l_m11_hi_g lab=outa_hi}
+C {lab_pin.sym} 420 -630 0 0 {name=l_m11_hi_s lab=vdda}
+C {lab_pin.sym} 420 -600 0 0 {name=l_m11_hi_b lab=vdda}
+T {latch pmos} 450 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M12_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -570 0 0 {name=l_m12_hi_d lab=outb_hi}
+C {lab_pin.sym} 580 -600 0 0 {name=l_m12_hi_g lab=lat}
+C {lab_pin.sym} 620 -630 0 0 {name=l_m12_hi_s lab=vdda}
+C {lab_pin.sym} 620 -600 0 0 {name=l_m12_hi_b lab=vdda}
+T {output reset} 650 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M13_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -570 0 0 {name=l_m13_hi_d lab=a_hi}
+C {lab_pin.sym} 780 -600 0 0 {name=l_m13_hi_g lab=lat}
+C {lab_pin.sym} 820 -630 0 0 {name=l_m13_hi_s lab=vdda}
+C {lab_pin.sym} 820 -600 0 0 {name=l_m13_hi_b lab=vdda}
+T {node A reset} 850 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M14_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -570 0 0 {name=l_m14_hi_d lab=b_hi}
+C {lab_pin.sym} 980 -600 0 0 {name=l_m14_hi_g lab=lat}
+C {lab_pin.sym} 1020 -630 0 0 {name=l_m14_hi_s lab=vdda}
+C {lab_pin.sym} 1020 -600 0 0 {name=l_m14_hi_b lab=vdda}
+T {node B reset} 1050 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M17_hi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -570 0 0 {name=l_m17_hi_d lab=dhi}
+C {lab_pin.sym} 1180 -600 0 0 {name=l_m17_hi_g lab=outa_hi}
+C {lab_pin.sym} 1220 -630 0 0 {name=l_m17_hi_s lab=vdda}
+C {lab_pin.sym} 1220 -600 0 0 {name=l_m17_hi_b lab=vdda}
+T {output buffer} 1250 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=M19_hi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -570 0 0 {name=l_m19_hi_d lab=dhi_b}
+C {lab_pin.sym} 1380 -600 0 0 {name=l_m19_hi_g lab=outb_hi}
+C {lab_pin.sym} 1420 -630 0 0 {name=l_m19_hi_s lab=vdda}
+C {lab_pin.sym} 1420 -600 0 0 {name=l_m19_hi_b lab=vdda}
+T {dummy buffer, balances the latch} 1450 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M8_hi l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=l_m8_hi_d lab=outa_hi}
+C {lab_pin.sym} 180 -300 0 0 {name=l_m8_hi_g lab=outb_hi}
+C {lab_pin.sym} 220 -270 0 0 {name=l_m8_hi_s lab=a_hi}
+C {lab_pin.sym} 220 -300 0 0 {name=l_m8_hi_b lab=vss}
+T {latch nmos} 250 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M7_hi l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=l_m7_hi_d lab=outb_hi}
+C {lab_pin.sym} 380 -300 0 0 {name=l_m7_hi_g lab=outa_hi}
+C {lab_pin.sym} 420 -270 0 0 {name=l_m7_hi_s lab=b_hi}
+C {lab_pin.sym} 420 -300 0 0 {name=l_m7_hi_b lab=vss}
+T {latch nmos} 450 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M18_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 0 {name=l_m18_hi_d lab=dhi}
+C {lab_pin.sym} 1180 -300 0 0 {name=l_m18_hi_g lab=outa_hi}
+C {lab_pin.sym} 1220 -270 0 0 {name=l_m18_hi_s lab=vss}
+C {lab_pin.sym} 1220 -300 0 0 {name=l_m18_hi_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=M20_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 0 {name=l_m20_hi_d lab=dhi_b}
+C {lab_pin.sym} 1380 -300 0 0 {name=l_m20_hi_g lab=outb_hi}
+C {lab_pin.sym} 1420 -270 0 0 {name=l_m20_hi_s lab=vss}
+C {lab_pin.sym} 1420 -300 0 0 {name=l_m20_hi_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1_hi l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l_m1_hi_d lab=a_hi}
+C {lab_pin.sym} -20 0 0 0 {name=l_m1_hi_g lab=gp_hi}
+C {lab_pin.sym} 20 30 0 0 {name=l_m1_hi_s lab=sin_hi}
+C {lab_pin.sym} 20 0 0 0 {name=l_m1_hi_b lab=vss}
+T {input pair} 50 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2_hi l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l_m2_hi_d lab=b_hi}
+C {lab_pin.sym} 180 0 0 0 {name=l_m2_hi_g lab=gn_hi}
+C {lab_pin.sym} 220 30 0 0 {name=l_m2_hi_s lab=sin_hi}
+C {lab_pin.sym} 220 0 0 0 {name=l_m2_hi_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3_hi l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l_m3_hi_d lab=a_hi}
+C {lab_pin.sym} 380 0 0 0 {name=l_m3_hi_g lab=refn}
+C {lab_pin.sym} 420 30 0 0 {name=l_m3_hi_s lab=sref_hi}
+C {lab_pin.sym} 420 0 0 0 {name=l_m3_hi_b lab=vss}
+T {reference pair, fully steered} 450 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4_hi l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l_m4_hi_d lab=b_hi}
+C {lab_pin.sym} 580 0 0 0 {name=l_m4_hi_g lab=refp}
+C {lab_pin.sym} 620 30 0 0 {name=l_m4_hi_s lab=sref_hi}
+C {lab_pin.sym} 620 0 0 0 {name=l_m4_hi_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M5_hi l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l_m5_hi_d lab=sin_hi}
+C {lab_pin.sym} -20 300 0 0 {name=l_m5_hi_g lab=vtail}
+C {lab_pin.sym} 20 330 0 0 {name=l_m5_hi_s lab=tin_hi}
+C {lab_pin.sym} 20 300 0 0 {name=l_m5_hi_b lab=vss}
+T {input tail} 50 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M6_hi l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l_m6_hi_d lab=sref_hi}
+C {lab_pin.sym} 380 300 0 0 {name=l_m6_hi_g lab=vtail}
+C {lab_pin.sym} 420 330 0 0 {name=l_m6_hi_s lab=tref_hi}
+C {lab_pin.sym} 420 300 0 0 {name=l_m6_hi_b lab=vss}
+T {reference tail} 450 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M15_hi l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l_m15_hi_d lab=tin_hi}
+C {lab_pin.sym} -20 600 0 0 {name=l_m15_hi_g lab=lat}
+C {lab_pin.sym} 20 630 0 0 {name=l_m15_hi_s lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l_m15_hi_b lab=vss}
+T {tail switch, under 20 mV} 50 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M16_hi l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l_m16_hi_d lab=tref_hi}
+C {lab_pin.sym} 380 600 0 0 {name=l_m16_hi_g lab=lat}
+C {lab_pin.sym} 420 630 0 0 {name=l_m16_hi_s lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l_m16_hi_b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1_hi model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l_c1_hi_t lab=gp_hi}
+C {lab_pin.sym} 1600 30 0 0 {name=l_c1_hi_b lab=inp}
+T {input coupling} 1630 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C2_hi model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l_c2_hi_t lab=gn_hi}
+C {lab_pin.sym} 1800 30 0 0 {name=l_c2_hi_b lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M21_hi l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l_m21_hi_d lab=gp_hi}
+C {lab_pin.sym} 1180 300 0 0 {name=l_m21_hi_g lab=p1}
+C {lab_pin.sym} 1220 330 0 0 {name=l_m21_hi_s lab=refp}
+C {lab_pin.sym} 1220 300 0 0 {name=l_m21_hi_b lab=vss}
+T {gate reset in p1} 1250 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M22_hi l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 0 {name=l_m22_hi_d lab=gn_hi}
+C {lab_pin.sym} 1380 300 0 0 {name=l_m22_hi_g lab=p1}
+C {lab_pin.sym} 1420 330 0 0 {name=l_m22_hi_s lab=refp}
+C {lab_pin.sym} 1420 300 0 0 {name=l_m22_hi_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M23_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 330 0 0 {name=l_m23_hi_d lab=gp_hi}
+C {lab_pin.sym} 1580 300 0 0 {name=l_m23_hi_g lab=p1b}
+C {lab_pin.sym} 1620 270 0 0 {name=l_m23_hi_s lab=refp}
+C {lab_pin.sym} 1620 300 0 0 {name=l_m23_hi_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M24_hi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 330 0 0 {name=l_m24_hi_d lab=gn_hi}
+C {lab_pin.sym} 1780 300 0 0 {name=l_m24_hi_g lab=p1b}
+C {lab_pin.sym} 1820 270 0 0 {name=l_m24_hi_s lab=refp}
+C {lab_pin.sym} 1820 300 0 0 {name=l_m24_hi_b lab=vdda}
+T {lower comparator, trips at -VREF/4} 0 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M9_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 0 {name=l_m9_lo_d lab=outa_lo}
+C {lab_pin.sym} -20 800 0 0 {name=l_m9_lo_g lab=lat}
+C {lab_pin.sym} 20 770 0 0 {name=l_m9_lo_s lab=vdda}
+C {lab_pin.sym} 20 800 0 0 {name=l_m9_lo_b lab=vdda}
+T {output reset} 50 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M10_lo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 830 0 0 {name=l_m10_lo_d lab=outa_lo}
+C {lab_pin.sym} 180 800 0 0 {name=l_m10_lo_g lab=outb_lo}
+C {lab_pin.sym} 220 770 0 0 {name=l_m10_lo_s lab=vdda}
+C {lab_pin.sym} 220 800 0 0 {name=l_m10_lo_b lab=vdda}
+T {latch pmos} 250 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=M11_lo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 830 0 0 {name=l_m11_lo_d lab=outb_lo}
+C {lab_pin.sym} 380 800 0 0 {name=l_m11_lo_g lab=outa_lo}
+C {lab_pin.sym} 420 770 0 0 {name=l_m11_lo_s lab=vdda}
+C {lab_pin.sym} 420 800 0 0 {name=l_m11_lo_b lab=vdda}
+T {latch pmos} 450 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M12_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 830 0 0 {name=l_m12_lo_d lab=outb_lo}
+C {lab_pin.sym} 580 800 0 0 {name=l_m12_lo_g lab=lat}
+C {lab_pin.sym} 620 770 0 0 {name=l_m12_lo_s lab=vdda}
+C {lab_pin.sym} 620 800 0 0 {name=l_m12_lo_b lab=vdda}
+T {output reset} 650 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=M13_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 830 0 0 {name=l_m13_lo_d lab=a_lo}
+C {lab_pin.sym} 780 800 0 0 {name=l_m13_lo_g lab=lat}
+C {lab_pin.sym} 820 770 0 0 {name=l_m13_lo_s lab=vdda}
+C {lab_pin.sym} 820 800 0 0 {name=l_m13_lo_b lab=vdda}
+T {node A reset} 850 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M14_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 830 0 0 {name=l_m14_lo_d lab=b_lo}
+C {lab_pin.sym} 980 800 0 0 {name=l_m14_lo_g lab=lat}
+C {lab_pin.sym} 1020 770 0 0 {name=l_m14_lo_s lab=vdda}
+C {lab_pin.sym} 1020 800 0 0 {name=l_m14_lo_b lab=vdda}
+T {node B reset} 1050 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M17_lo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 830 0 0 {name=l_m17_lo_d lab=dlo}
+C {lab_pin.sym} 1180 800 0 0 {name=l_m17_lo_g lab=outa_lo}
+C {lab_pin.sym} 1220 770 0 0 {name=l_m17_lo_s lab=vdda}
+C {lab_pin.sym} 1220 800 0 0 {name=l_m17_lo_b lab=vdda}
+T {output buffer} 1250 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=M19_lo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 830 0 0 {name=l_m19_lo_d lab=dlo_b}
+C {lab_pin.sym} 1380 800 0 0 {name=l_m19_lo_g lab=outb_lo}
+C {lab_pin.sym} 1420 770 0 0 {name=l_m19_lo_s lab=vdda}
+C {lab_pin.sym} 1420 800 0 0 {name=l_m19_lo_b lab=vdda}
+T {dummy buffer, balances the latch} 1450 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=M8_lo l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l_m8_lo_d lab=outa_lo}
+C {lab_pin.sym} 180 1100 0 0 {name=l_m8_lo_g lab=outb_lo}
+C {lab_pin.sym} 220 1130 0 0 {name=l_m8_lo_s lab=a_lo}
+C {lab_pin.sym} 220 1100 0 0 {name=l_m8_lo_b lab=vss}
+T {latch nmos} 250 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=M7_lo l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 0 {name=l_m7_lo_d lab=outb_lo}
+C {lab_pin.sym} 380 1100 0 0 {name=l_m7_lo_g lab=outa_lo}
+C {lab_pin.sym} 420 1130 0 0 {name=l_m7_lo_s lab=b_lo}
+C {lab_pin.sym} 420 1100 0 0 {name=l_m7_lo_b lab=vss}
+T {latch nmos} 450 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=M18_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 0 {name=l_m18_lo_d lab=dlo}
+C {lab_pin.sym} 1180 1100 0 0 {name=l_m18_lo_g lab=outa_lo}
+C {lab_pin.sym} 1220 1130 0 0 {name=l_m18_lo_s lab=vss}
+C {lab_pin.sym} 1220 1100 0 0 {name=l_m18_lo_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=M20_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 0 {name=l_m20_lo_d lab=dlo_b}
+C {lab_pin.sym} 1380 1100 0 0 {name=l_m20_lo_g lab=outb_lo}
+C {lab_pin.sym} 1420 1130 0 0 {name=l_m20_lo_s lab=vss}
+C {lab_pin.sym} 1420 1100 0 0 {name=l_m20_lo_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M1_lo l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l_m1_lo_d lab=a_lo}
+C {lab_pin.sym} -20 1400 0 0 {name=l_m1_lo_g lab=gp_lo}
+C {lab_pin.sym} 20 1430 0 0 {name=l_m1_lo_s lab=sin_lo}
+C {lab_pin.sym} 20 1400 0 0 {name=l_m1_lo_b lab=vss}
+T {input pair} 50 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=M2_lo l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l_m2_lo_d lab=b_lo}
+C {lab_pin.sym} 180 1400 0 0 {name=l_m2_lo_g lab=gn_lo}
+C {lab_pin.sym} 220 1430 0 0 {name=l_m2_lo_s lab=sin_lo}
+C {lab_pin.sym} 220 1400 0 0 {name=l_m2_lo_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M3_lo l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l_m3_lo_d lab=a_lo}
+C {lab_pin.sym} 380 1400 0 0 {name=l_m3_lo_g lab=refp}
+C {lab_pin.sym} 420 1430 0 0 {name=l_m3_lo_s lab=sref_lo}
+C {lab_pin.sym} 420 1400 0 0 {name=l_m3_lo_b lab=vss}
+T {reference pair, fully steered} 450 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=M4_lo l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l_m4_lo_d lab=b_lo}
+C {lab_pin.sym} 580 1400 0 0 {name=l_m4_lo_g lab=refn}
+C {lab_pin.sym} 620 1430 0 0 {name=l_m4_lo_s lab=sref_lo}
+C {lab_pin.sym} 620 1400 0 0 {name=l_m4_lo_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M5_lo l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l_m5_lo_d lab=sin_lo}
+C {lab_pin.sym} -20 1700 0 0 {name=l_m5_lo_g lab=vtail}
+C {lab_pin.sym} 20 1730 0 0 {name=l_m5_lo_s lab=tin_lo}
+C {lab_pin.sym} 20 1700 0 0 {name=l_m5_lo_b lab=vss}
+T {input tail} 50 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=M6_lo l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 0 {name=l_m6_lo_d lab=sref_lo}
+C {lab_pin.sym} 380 1700 0 0 {name=l_m6_lo_g lab=vtail}
+C {lab_pin.sym} 420 1730 0 0 {name=l_m6_lo_s lab=tref_lo}
+C {lab_pin.sym} 420 1700 0 0 {name=l_m6_lo_b lab=vss}
+T {reference tail} 450 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M15_lo l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l_m15_lo_d lab=tin_lo}
+C {lab_pin.sym} -20 2000 0 0 {name=l_m15_lo_g lab=lat}
+C {lab_pin.sym} 20 2030 0 0 {name=l_m15_lo_s lab=vss}
+C {lab_pin.sym} 20 2000 0 0 {name=l_m15_lo_b lab=vss}
+T {tail switch, under 20 mV} 50 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M16_lo l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 0 {name=l_m16_lo_d lab=tref_lo}
+C {lab_pin.sym} 380 2000 0 0 {name=l_m16_lo_g lab=lat}
+C {lab_pin.sym} 420 2030 0 0 {name=l_m16_lo_s lab=vss}
+C {lab_pin.sym} 420 2000 0 0 {name=l_m16_lo_b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C1_lo model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l_c1_lo_t lab=gp_lo}
+C {lab_pin.sym} 1600 1430 0 0 {name=l_c1_lo_b lab=inp}
+T {input coupling} 1630 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=C2_lo model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=l_c2_lo_t lab=gn_lo}
+C {lab_pin.sym} 1800 1430 0 0 {name=l_c2_lo_b lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=M21_lo l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1670 0 0 {name=l_m21_lo_d lab=gp_lo}
+C {lab_pin.sym} 1180 1700 0 0 {name=l_m21_lo_g lab=p1}
+C {lab_pin.sym} 1220 1730 0 0 {name=l_m21_lo_s lab=refp}
+C {lab_pin.sym} 1220 1700 0 0 {name=l_m21_lo_b lab=vss}
+T {gate reset in p1} 1250 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1700 0 0 {name=M22_lo l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1670 0 0 {name=l_m22_lo_d lab=gn_lo}
+C {lab_pin.sym} 1380 1700 0 0 {name=l_m22_lo_g lab=p1}
+C {lab_pin.sym} 1420 1730 0 0 {name=l_m22_lo_s lab=refp}
+C {lab_pin.sym} 1420 1700 0 0 {name=l_m22_lo_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=M23_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1730 0 0 {name=l_m23_lo_d lab=gp_lo}
+C {lab_pin.sym} 1580 1700 0 0 {name=l_m23_lo_g lab=p1b}
+C {lab_pin.sym} 1620 1670 0 0 {name=l_m23_lo_s lab=refp}
+C {lab_pin.sym} 1620 1700 0 0 {name=l_m23_lo_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1700 0 0 {name=M24_lo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1730 0 0 {name=l_m24_lo_d lab=gn_lo}
+C {lab_pin.sym} 1780 1700 0 0 {name=l_m24_lo_g lab=p1b}
+C {lab_pin.sym} 1820 1670 0 0 {name=l_m24_lo_s lab=refp}
+C {lab_pin.sym} 1820 1700 0 0 {name=l_m24_lo_b lab=vdda}
+C {capa.sym} 2200 -600 0 0 {name=C_lat m=1 value=4f device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -630 0 0 {name=l_clat_p lab=lat}
+C {lab_pin.sym} 2200 -570 0 0 {name=l_clat_m lab=vss}
+T {estimated wire load, lat reaches 16 gates} 2230 -650 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -300 0 0 {name=C_vtail m=1 value=2f device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -330 0 0 {name=l_cvtail_p lab=vtail}
+C {lab_pin.sym} 2200 -270 0 0 {name=l_cvtail_m lab=vss}
+T {estimated wire load} 2230 -350 0 0 0.2 0.2 {}
