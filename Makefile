@@ -9,6 +9,7 @@ CONFIG := signoff/weytrip.toml
 CORNER ?= tt
 VDD ?=
 TEMP ?=
+AT := $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: all netlists setup check test signoff trip convert sndr clean
 
@@ -24,8 +25,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 		-o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no netlist for $*, see $(@D)/$*.log"; exit 1; }
 
+setup:
+	@command -v g++ >/dev/null && command -v make >/dev/null || { apt-get update -qq && apt-get install -y -qq g++ make; }
+	@for tool in ngspice xschem verilator signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	python3 -m pip install -q --no-cache-dir -r requirements.txt
+
 test:
 	python3 -m pytest -q tests
+
+trip: netlists
+	python3 -m weytrip.trip --corner $(CORNER) $(AT)
+
+convert: netlists build/sequencer/sequencer.so
+	python3 -m weytrip.convert --corner $(CORNER) $(AT)
+
+sndr:
+	@echo "sndr: the real-number model is not built yet, so there is no SNDR to print"; exit 1
 
 signoff: all
 	signoff run $(CONFIG)

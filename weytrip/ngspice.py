@@ -12,12 +12,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+CORNERS = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 85.0)}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def corner(process, vdd=None, temp=None):
+    """Supply and temperature of a process corner as the configuration's corners pair them, unless given."""
+    default_vdd, default_temp = CORNERS[process]
+    return (default_vdd if vdd is None else vdd), (default_temp if temp is None else temp)
 
 
 def kit_folder():

@@ -16,7 +16,6 @@ from . import ngspice, raw
 
 SETTLE_S = 20e-9
 CELLS = ("cmp_pair", "bias", "clkgen")
-CORNERS = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 
 
 class TripError(ValueError):
@@ -104,9 +103,9 @@ def simulate(process, vdd, temp, dvcm, seed, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m weytrip.trip", description=__doc__.split("\n")[0])
     parser.add_argument("--raw", type=Path, help="read this raw file instead of running the bench")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="process corner")
+    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS), help="process corner")
     parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    parser.add_argument("--temp", type=float, default=27.0, help="temperature in C")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
     parser.add_argument("--dvcm", type=float, default=0.0, help="input common-mode shift in V")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed")
     parser.add_argument("--vref", type=float, default=0.5, help="differential reference in V")
@@ -115,12 +114,12 @@ def main(argv=None):
     try:
         path = options.raw
         if path is None:
-            vdd = options.vdd if options.vdd is not None else CORNERS[options.corner]
-            name = f"{options.corner}_{vdd:g}V_{options.temp:g}C_{options.dvcm:+g}" + (f"_seed{options.seed}" if options.seed else "")
+            vdd, temp = ngspice.corner(options.corner, options.vdd, options.temp)
+            name = f"{options.corner}_{vdd:g}V_{temp:g}C_{options.dvcm:+g}" + (f"_seed{options.seed}" if options.seed else "")
             folder = options.folder or ngspice.ROOT / "build" / "trip" / name
             (folder / "trip.raw").unlink(missing_ok=True)
-            print(f"trip bench at {options.corner}, {vdd:g} V, {options.temp:g} C, dvcm {options.dvcm:+g} V, in {folder}")
-            path = simulate(options.corner, vdd, options.temp, options.dvcm, options.seed, folder)
+            print(f"trip bench at {options.corner}, {vdd:g} V, {temp:g} C, dvcm {options.dvcm:+g} V, in {folder}")
+            path = simulate(options.corner, vdd, temp, options.dvcm, options.seed, folder)
         report(trips(raw.read(path)), options.vref)
     except (TripError, raw.RawError, ngspice.SimulationError) as error:
         print(f"trip: {error}", file=sys.stderr)

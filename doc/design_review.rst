@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. Each finding below was worked by hand on a concrete case, and the plan
+was changed before any circuit was drawn. The last column names the test or run that covers each
+case, and says where that test does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ss, 1.08 V, -40 C, input common mode 0.44 V (dvcm = -0.1 V). A short-channel input pair
+       leaves its tail M5 with under 60 mV of Vds, I5 falls by 13% or more and the upper trip
+       point moves by +54 mV before mismatch.
+     - high
+     - The input pair is coupled through cap_cmim capacitors whose gate plates are reset in
+       phase 1 near vrefp, so both pairs of a comparator share one common mode and both tails
+       see the same drain voltage.
+     - The trip bench at slow with dvcm = -0.1 V, which also prints Vds - Vdsat of both tails
+       (rows trip_hi and trip_lo).
+   * - 2
+     - With the reference pair fully steered, the trip point is where the input pair's imbalance
+       over I5 equals I6/I5, so it scales with absolute temperature. Centred at 27 C it lands at
+       93 to 103 mV at -40 C and 143 to 154 mV at 85 C, and with 30 mV of 3 sigma the worst
+       error reaches 57 to 63 mV against 60 mV.
+     - high
+     - W6/W5 is sized from trip sweeps at -40, 27 and 85 C with I6/I5 at most 0.85, and the
+       ratio is given a temperature slope. The 60 mV is split as 25 mV for process and
+       temperature, 5 mV for common mode and supply and 25 mV for 3 sigma of mismatch.
+     - ``make ratio-sweep`` with its recorded result in the comparator document, and rows
+       trip_hi and trip_lo at every corner.
+   * - 3
+     - Four tail gates of 8 to 29 um2 lifted from vss to vtail on every lat edge take 0.14 to
+       0.49 pC. Through about 10 kOhm with 5 pF of decoupling vtail droops 27 to 83 mV, and the
+       tails run at 21 to 60% of their current during a 2 ns decision. A bench with an ideal
+       vtail cannot show it.
+     - high
+     - The tail gates stay at vtail, and each tail's current is switched by a wide series NMOS
+       driven by lat at full swing. The bias block is placed in the trip, decision and startup
+       netlists.
+     - The trip and decision benches, built with the bias block, and the startup bench with
+       cmp_pair as load.
+   * - 4
+     - At ss, 1.08 V, -40 C minimum-length devices have thresholds near 0.63 V (NMOS) and
+       0.64 V (PMOS) at a 0.54 V signal, so a transmission gate is off from about 0.45 to
+       0.62 V. A gate sized at typical has about 150 kOhm there, input sampling settles to only
+       3.3 time constants and the Cf output switch puts a pole at 3.9 MHz, below the 5.3 MHz
+       crossover.
+     - medium
+     - Every switch that passes 0.29 to 0.79 V is sized from a DC conductance sweep at ss,
+       1.08 V, -40 C, with longer channels where they lower the threshold, and their load is
+       counted. Switches to vrefp are PMOS, those to vrefn and vtop NMOS.
+     - ``make switch-sweep`` with its recorded result in the switch document, and rows convert
+       and stability_diff at slow.
+   * - 5
+     - In phase 1 each OTA output carries only 0.2 to 0.3 pF against 1.5 pF in amplify. The
+       common-mode loop's crossover rises 5 to 7 times, and a loop with 45 to 60 degrees in
+       amplify has 20 to 28 degrees in every reset phase.
+     - medium
+     - The stability bench covers the reset configuration as well as hold and amplify, and
+       prints the worst of the three.
+     - Rows stability_diff and stability_cm.
+   * - 6
+     - A samples vin, the OTA adds noise in hold, and B resamples the held output. The first
+       stage alone is 189 to 205 uV at tt and the total 221 to 278 uV, so sndr_stretch is missed
+       (53.7 to 54.0 dB), while a model fed only the amplify-phase noise would print 54.6 dB.
+     - medium
+     - Bank A amplifies its own held charge in cycle 2, so the input is sampled once. The model
+       adds the input's 2kT/C and, for each residue, the OTA's amplify-phase noise and the
+       sampling bank's kT/C. The budget is 0.18 mV rms at the fast corner.
+     - The sequencer follows the conversion table (bank A amplifies in cycle 2), which the
+       convert bench exercises. The model bench with its labelled noise estimate (rows sndr and
+       sndr_stretch) is not built yet and is listed in signoff/pending.
+   * - 7
+     - The plan's own CI items add up to 138 core-minutes. With the agreement runs, the other
+       rows, fault reruns and the build, one CI run takes 25 to 34 minutes on 8 cores against
+       the 30 minute aim.
+     - medium
+     - The trip bench takes at most 5 s a run (one decision per bisection step, bracket from
+       the expected trip point). The model part of convert runs at tt only. The layout fault
+       is aimed at decision. Every run and rerun is counted.
+     - CI wall time and each bench's time per run, recorded in the README.
+   * - 8
+     - Slow corner, cycle 2, d1 = +1. A routed sequencer that takes 6 ns from the falling clk
+       to dp still shows large positive slack, because the flow has no port constraints, and
+       the convert bench's co-simulated sequencer has no routed delays. p2 may then rise
+       before the select is valid, the mdac latch closes on the previous digit, and the residue
+       is wrong by VREF or more. If the clock tree delays the capture past the fall of lat
+       (1 ns after clk), the precharged outputs (0, 0) are read as digit -1.
+     - high
+     - The flow's ports are to be constrained from the falling clk edge: selects valid within
+       2 ns, and dhi and dlo held only until 1 ns after it. The clock generator's edges are
+       checked against the same windows at every corner.
+     - Row clock_order (bench clkgen) at every corner checks the clock generator's windows.
+       The flow and its port constraints are not built yet and are listed in signoff/pending.

@@ -1,0 +1,63 @@
+"""Codes of the whole converter on transistors at the 8 DC inputs of the specification."""
+
+import argparse
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import ngspice
+
+INPUTS = (-0.47168, -0.31348, -0.13184, -0.02051, 0.03418, 0.12207, 0.29004, 0.45605)
+CELLS = ("cmp_pair", "ota", "mdac", "clkgen", "bias")
+VREF = 0.5
+
+
+def ideal_code(volts):
+    return min(511, max(0, math.floor(256 * (volts / VREF + 1))))
+
+
+def measured(log, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise ngspice.SimulationError(f"the convert bench printed no {name}")
+    return float(found[-1])
+
+
+def convert(volts, process, vdd, temp, folder):
+    log = ngspice.run(ngspice.ROOT / "benches" / "convert.sp", folder, process, vdd, temp, CELLS, params={"vin": volts})
+    return round(measured(log, "code_read")), measured(log, "power_uw")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m weytrip.convert", description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS), help="process corner")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    parser.add_argument("--jobs", type=int, default=8, help="runs at once, one ngspice thread each")
+    options = parser.parse_args(argv)
+    vdd, temp = ngspice.corner(options.corner, options.vdd, options.temp)
+    base = ngspice.ROOT / "build" / "convert" / f"{options.corner}_{vdd:g}V_{temp:g}C"
+    print(f"convert bench at {options.corner}, {vdd:g} V, {temp:g} C, in {base}")
+
+    def one(volts):
+        return convert(volts, options.corner, vdd, temp, base / f"vin{volts:+.5f}")
+
+    try:
+        with ThreadPoolExecutor(max(1, options.jobs)) as pool:
+            results = list(pool.map(one, INPUTS))
+    except ngspice.SimulationError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    print(f"{'input V':>10}{'code':>7}{'ideal':>7}{'error LSB':>11}{'power uW':>10}")
+    worst = 0
+    for volts, (code, power) in zip(INPUTS, results):
+        error = code - ideal_code(volts)
+        worst = max(worst, abs(error))
+        print(f"{volts:>+10.5f}{code:>7d}{ideal_code(volts):>7d}{error:>+11d}{power:>10.1f}")
+    print(f"code_error_lsb = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
