@@ -19,7 +19,7 @@ rinp vinp_s vinp 500
 rinn vinn_s vinn 500
 
 * 1 MHz clock with 1 ns edges, high first
-vclock clock_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+vclock clock_s 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
 rclock clock_s clk 50
 vreset rst_n 0 pwl(0 0 1.2u 0 1.201u {vdd})
 
@@ -32,7 +32,8 @@ asequencer [clk_d rst_d dhi_d dlo_d] [amp_a_d in_a_d hold_d dp_d dn_d valid_d c8
 .model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so" delay=0.5n
 aselects [amp_a_d in_a_d hold_d dp_d dn_d] [amp_a in_a hold dp dn] to_analog
 acode [valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [valid b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+* an unknown output at the operating point would sit at half the supply on every select
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
 
 bcode code 0 v=(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6)+128*v(b7)+256*v(b8))/{vdd}
 
