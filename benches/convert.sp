@@ -4,24 +4,26 @@ weytrip convert bench, one DC input a run
 .param vin=0.12207
 .param vcm={vdd/2}
 
-* supplies and references
-vdda vdda 0 {vdd}
-vrefp_source vrefp_s 0 {vcm+0.25}
-vrefn_source vrefn_s 0 {vcm-0.25}
+* power-up ramp of 1 us on every bench source
+* the run starts from zero (uic) because the operating point of the switched banks with their
+* select latches did not converge reliably
+vdda vdda 0 pwl(0 0 1u {vdd})
+vrefp_source vrefp_s 0 pwl(0 0 1u {vcm+0.25})
+vrefn_source vrefn_s 0 pwl(0 0 1u {vcm-0.25})
 rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
-ibias vdda ibias 5u
+ibias vdda ibias pwl(0 0 1u 5u)
 
 * input through the source impedance
-vinp_source vinp_s 0 {vcm+vin/2}
-vinn_source vinn_s 0 {vcm-vin/2}
+vinp_source vinp_s 0 pwl(0 0 1u {vcm+vin/2})
+vinn_source vinn_s 0 pwl(0 0 1u {vcm-vin/2})
 rinp vinp_s vinp 500
 rinn vinn_s vinn 500
 
 * 1 MHz clock with 1 ns edges, high first
 vclock clock_s 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
 rclock clock_s clk 50
-vreset rst_n 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vreset rst_n 0 pwl(0 0 3.2u 0 3.201u {vdd})
 
 xdut vdda 0 vinp vinn vrefp vrefn ibias clk dhi dlo amp_a in_a hold dp dn weytrip
 
@@ -30,20 +32,27 @@ ainputs [clk rst_n dhi dlo] [clk_d rst_d dhi_d dlo_d] to_logic
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n
 asequencer [clk_d rst_d dhi_d dlo_d] [amp_a_d in_a_d hold_d dp_d dn_d valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] null sequencer
 .model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so" delay=0.5n
-aselects [amp_a_d in_a_d hold_d dp_d dn_d] [amp_a in_a hold dp dn] to_analog
+aselects [amp_a_d in_a_d hold_d dp_d dn_d] [amp_a_out in_a_out hold_out dp_out dn_out] to_analog
 acode [valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [valid b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
 * an unknown output at the operating point would sit at half the supply on every select
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
 
+* output resistance of the sequencer's drivers
+ramp_a amp_a_out amp_a 1k
+rin_a in_a_out in_a 1k
+rhold hold_out hold 1k
+rdp dp_out dp 1k
+rdn dn_out dn 1k
+
 bcode code 0 v=(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6)+128*v(b7)+256*v(b8))/{vdd}
 
 .save v(code) v(valid) i(vdda) v(dhi) v(dlo) v(xdut.outp) v(xdut.outn)
-.tran 2n 10.7u
+.tran 2n 12.7u uic
 
-* one conversion runs from 1 to 11 us, its code is out at 10.5 us
-.meas tran code_read find v(code) at=10.65u
+* the conversion runs from 3 to 13 us and its code is out at 12.5 us
+.meas tran code_read find v(code) at=12.65u
 .meas tran code_ideal param='floor(256*(vin/0.5+1))'
 .meas tran code_error_lsb param='abs(code_read-code_ideal)'
-.meas tran supply_current avg i(vdda) from=0.7u to=10.7u
+.meas tran supply_current avg i(vdda) from=2.7u to=12.7u
 .meas tran power_uw param='-supply_current*vdd*1e6'
 .end
