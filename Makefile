@@ -53,7 +53,7 @@ clean:
 
 -include mk/*.mk
 
-# sequencer for d_cosim: the steps of ngspice's vlnggen script, with the link step that it skipped here
+# sequencer for d_cosim: the steps of ngspice's vlnggen script, done here because the script stopped before its link step on this machine
 COSIM_SRC := $(shell ngspice --version >/dev/null 2>&1 && dirname $$(readlink -f $$(which ngspice)))/../share/ngspice/scripts/src
 SEQUENCER_RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 COSIM_DIR := build/sequencer/obj

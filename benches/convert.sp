@@ -28,10 +28,14 @@ vreset rst_n 0 pwl(0 0 3.2u 0 3.201u {vdd})
 xdut vdda 0 vinp vinn vrefp vrefn ibias clk dhi dlo amp_a in_a hold dp dn weytrip
 
 * sequencer in Verilator
-ainputs [clk rst_n dhi dlo] [clk_d rst_d dhi_d dlo_d] to_logic
+* The sequencer runs at the edges of its port constraints: it captures dhi and dlo 1 ns after clk
+* falls, as a late clock tree would, and its selects reach half swing about 2 ns after clk falls.
+aclock [clk] [clk_d] clock_tree
+.model clock_tree adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n
+ainputs [rst_n dhi dlo] [rst_d dhi_d dlo_d] to_logic
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n
 asequencer [clk_d rst_d dhi_d dlo_d] [amp_a_d in_a_d hold_d dp_d dn_d valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] null sequencer
-.model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so" delay=0.5n
+.model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so" delay=0.75n
 aselects [amp_a_d in_a_d hold_d dp_d dn_d] [amp_a_out in_a_out hold_out dp_out dn_out] to_analog
 acode [valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [valid b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
 * an unknown output at the operating point would sit at half the supply on every select

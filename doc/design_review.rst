@@ -98,5 +98,7 @@ case, and says where that test does not exist yet.
      - The flow's ports are to be constrained from the falling clk edge: selects valid within
        2 ns, and dhi and dlo held only until 1 ns after it. The clock generator's edges are
        checked against the same windows at every corner.
-     - Row clock_order (bench clkgen) at every corner checks the clock generator's windows.
-       The flow and its port constraints are not built yet and are listed in signoff/pending.
+     - Row clock_order (bench clkgen) checks the clock generator's windows at every corner.
+       The convert bench runs the co-simulated sequencer at the edges of those windows, with
+       its capture 1 ns after clk falls and its selects at half swing about 2 ns after it. The
+       flow and its port constraints are not built yet and are listed in signoff/pending.
