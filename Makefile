@@ -27,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 setup:
 	@command -v g++ >/dev/null && command -v make >/dev/null || { apt-get update -qq && apt-get install -y -qq g++ make; }
-	@for tool in ngspice xschem verilator signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	@for tool in ngspice xschem verilator iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
 	python3 -m pip install -q --no-cache-dir -r requirements.txt
 
 test:

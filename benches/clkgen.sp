@@ -1,71 +1,98 @@
 clock generator phase order with its real loads
+.param vin=0.2
 .param vcm={vdd/2}
 
-* separate supplies, so that the clock generator and the mdac drivers are metered apart
-vclock_supply vdd_clock 0 {vdd}
-vmdac_supply vdd_mdac 0 {vdd}
-
-* 1 MHz clock with 1 ns edges, phase 2 first
-vclock clock_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclock clock_s clk 50
-
+* The blocks are wired as in the top level, with the clock generator on a supply of its own so
+* that its power is metered apart.
+xbias vdda 0 ibias vbp vbpc vbnc vbn vtail vtop bias
 xclock vdd_clock 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat clkgen
+xmdac vdda 0 vinp vinn vrefp vrefn vtop sump sumn outp outn p1 p1e p2 p2e amp_a in_a hold dp dn mdac
+xota vdda 0 sumn sump outp outn vbp vbpc vbnc vbn vrefp vrefn p1 p1b p2 p2b ota
+xcmp vdda 0 outp outn vrefp vrefn lat p1 p1b vtail dhi dlo cmp_pair
 
-* comparator and ota gates, with the wire loads of the top level
-clat lat 0 110f
-cp1 p1 0 110f
-cp1b p1b 0 110f
-cp2 p2 0 60f
-cp2b p2b 0 60f
+* estimated wire loads of the top level
+cwire_outp outp 0 10f
+cwire_outn outn 0 10f
+cwire_sump sump 0 5f
+cwire_sumn sumn 0 5f
+cwire_p1 p1 0 10f
+cwire_p1b p1b 0 10f
+cwire_p2 p2 0 10f
+cwire_p2b p2b 0 10f
+cwire_lat lat 0 10f
+cwire_vtop vtop 0 10f
+cwire_vtail vtail 0 10f
 
-* the mdac on p1, p1e, p2 and p2e, with its selects toggling as in a conversion
-vrefp_source vrefp 0 {vcm+0.25}
-vrefn_source vrefn 0 {vcm-0.25}
-vtop_source vtop 0 0.2
-vinp_source vinp 0 {vcm+0.1}
-vinn_source vinn 0 {vcm-0.1}
-vsump sump 0 0.2
-vsumn sumn 0 0.2
-voutp outp 0 {vcm+0.1}
-voutn outn 0 {vcm-0.1}
-vin_a in_a 0 pwl(0 {vdd} 1.001u {vdd} 1.002u 0)
-vamp_a amp_a 0 pulse(0 {vdd} 1.001u 1n 1n 999n 2u)
-vhold hold 0 0
-vdp dp 0 pulse(0 {vdd} 2.001u 1n 1n 999n 2u)
-vdn dn 0 0
-xmdac vdd_mdac 0 vinp vinn vrefp vrefn vtop sump sumn outp outn p1 p1e p2 p2e amp_a in_a hold dp dn mdac
+* power-up ramp of 1 us on every source, from zero (uic), as in the convert bench
+vclock_supply vdd_clock 0 pwl(0 0 1u {vdd})
+vanalog_supply vdda 0 pwl(0 0 1u {vdd})
+vrefp_source vrefp_s 0 pwl(0 0 1u {vcm+0.25})
+vrefn_source vrefn_s 0 pwl(0 0 1u {vcm-0.25})
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+ibias vdda ibias pwl(0 0 1u 5u)
+
+* pin and wire capacitance of the references and the bias input
+cvrefp vrefp 0 1p
+cvrefn vrefn 0 1p
+cibias ibias 0 1p
+
+* input through the source impedance
+vinp_source vinp_s 0 pwl(0 0 1u {vcm+vin/2})
+vinn_source vinn_s 0 pwl(0 0 1u {vcm-vin/2})
+rinp vinp_s vinp 500
+rinn vinn_s vinn 500
+
+* 1 MHz clock with 1 ns edges, high through the ramp
+vclock clock_s 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.501u 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0
++ 3u 0 3.001u {vdd} 3.5u {vdd} 3.501u 0)
+rclock clock_s clk 50
+cclock clk 0 10f
+
+* selects toggling as in a conversion, 1 ns after clk falls, through the driver resistance
+vin_a in_a_s 0 pwl(0 0 1u {vdd} 1.502u {vdd} 1.503u 0)
+vamp_a amp_a_s 0 pwl(0 0 1u {vdd} 2.502u {vdd} 2.503u 0 3.502u 0 3.503u {vdd})
+vhold hold_s 0 pwl(0 0 1u {vdd} 1.502u {vdd} 1.503u 0)
+vdp dp_s 0 pwl(0 0 2.502u 0 2.503u {vdd} 3.502u {vdd} 3.503u 0)
+vdn dn_s 0 pwl(0 0 3.502u 0 3.503u {vdd})
+rin_a in_a_s in_a 1k
+ramp_a amp_a_s amp_a 1k
+rhold hold_s hold 1k
+rdp dp_s dp 1k
+rdn dn_s dn 1k
 
 .save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(lat)
-+ i(vclock_supply) i(vmdac_supply)
++ v(xmdac.p2l) i(vclock_supply) i(vanalog_supply)
 
 .control
-tran 1n 3.1u
-meas tran supply find v(clk) at=0.9u
+tran 1n 3.7u uic
+meas tran supply find v(clk) at=2.2u
 let half = supply / 2
 
-* edges after clk rises at 1.5 us
-meas tran rise_clk when v(clk)=$&half rise=1 td=1.4u
-meas tran rise_p2e when v(p2e)=$&half fall=1 td=1.4u
-meas tran rise_p2eb when v(p2eb)=$&half rise=1 td=1.4u
-meas tran rise_lat when v(lat)=$&half rise=1 td=1.4u
-meas tran rise_p2 when v(p2)=$&half fall=1 td=1.4u
-meas tran rise_p2b when v(p2b)=$&half rise=1 td=1.4u
-meas tran rise_p1e when v(p1e)=$&half rise=1 td=1.4u
-meas tran rise_p1eb when v(p1eb)=$&half fall=1 td=1.4u
-meas tran rise_p1 when v(p1)=$&half rise=1 td=1.4u
-meas tran rise_p1b when v(p1b)=$&half fall=1 td=1.4u
+* edges after clk rises at 3 us
+meas tran rise_clk when v(clk)=$&half rise=1 td=2.9u
+meas tran rise_p2e when v(p2e)=$&half fall=1 td=2.9u
+meas tran rise_p2eb when v(p2eb)=$&half rise=1 td=2.9u
+meas tran rise_lat when v(lat)=$&half rise=1 td=2.9u
+meas tran rise_p2 when v(p2)=$&half fall=1 td=2.9u
+meas tran rise_p2b when v(p2b)=$&half rise=1 td=2.9u
+meas tran rise_p2l when v(xmdac.p2l)=$&half fall=1 td=2.9u
+meas tran rise_p1e when v(p1e)=$&half rise=1 td=2.9u
+meas tran rise_p1eb when v(p1eb)=$&half fall=1 td=2.9u
+meas tran rise_p1 when v(p1)=$&half rise=1 td=2.9u
+meas tran rise_p1b when v(p1b)=$&half fall=1 td=2.9u
 
-* edges after clk falls at 2 us
-meas tran fall_clk when v(clk)=$&half fall=1 td=1.9u
-meas tran fall_lat when v(lat)=$&half fall=1 td=1.9u
-meas tran fall_p1e when v(p1e)=$&half fall=1 td=1.9u
-meas tran fall_p1eb when v(p1eb)=$&half rise=1 td=1.9u
-meas tran fall_p1 when v(p1)=$&half fall=1 td=1.9u
-meas tran fall_p1b when v(p1b)=$&half rise=1 td=1.9u
-meas tran fall_p2e when v(p2e)=$&half rise=1 td=1.9u
-meas tran fall_p2eb when v(p2eb)=$&half fall=1 td=1.9u
-meas tran fall_p2 when v(p2)=$&half rise=1 td=1.9u
-meas tran fall_p2b when v(p2b)=$&half fall=1 td=1.9u
+* edges after clk falls at 3.5 us
+meas tran fall_clk when v(clk)=$&half fall=1 td=3.4u
+meas tran fall_lat when v(lat)=$&half fall=1 td=3.4u
+meas tran fall_p1e when v(p1e)=$&half fall=1 td=3.4u
+meas tran fall_p1eb when v(p1eb)=$&half rise=1 td=3.4u
+meas tran fall_p1 when v(p1)=$&half fall=1 td=3.4u
+meas tran fall_p1b when v(p1b)=$&half rise=1 td=3.4u
+meas tran fall_p2e when v(p2e)=$&half rise=1 td=3.4u
+meas tran fall_p2eb when v(p2eb)=$&half fall=1 td=3.4u
+meas tran fall_p2 when v(p2)=$&half rise=1 td=3.4u
+meas tran fall_p2b when v(p2b)=$&half fall=1 td=3.4u
 
 * A phase is off once both of its gate signals have crossed, and on once either has.
 let pair = vector(2)
@@ -84,6 +111,7 @@ let quad[1] = rise_p1eb
 let quad[2] = rise_p1
 let quad[3] = rise_p1b
 let p2_to_p1_ns = (vecmin(quad) - p2_off) * 1e9
+let p2l_to_p1_ns = (vecmin(quad) - rise_p2l) * 1e9
 let rise_sequence_ns = (vecmax(quad) - rise_clk) * 1e9
 
 let clk_to_lat_ns = (fall_lat - fall_clk) * 1e9
@@ -104,7 +132,7 @@ let clk_to_p2_ns = (vecmin(quad) - fall_clk) * 1e9
 let fall_sequence_ns = (vecmax(quad) - fall_clk) * 1e9
 
 * least margin against each minimum separation
-let slack = vector(7)
+let slack = vector(8)
 let slack[0] = p2e_to_lat_ns
 let slack[1] = lat_to_p2_ns - 3
 let slack[2] = p2_to_p1_ns - 1
@@ -112,15 +140,14 @@ let slack[3] = clk_to_lat_ns - 1
 let slack[4] = p1e_to_p1_ns - 0.5
 let slack[5] = p1_to_p2_ns - 1
 let slack[6] = clk_to_p2_ns - 4
+let slack[7] = p2l_to_p1_ns
 let margin_ns = vecmin(slack)
 
-meas tran clock_current avg i(vclock_supply) from=1u to=3u
-meas tran mdac_current avg i(vmdac_supply) from=1u to=3u
+meas tran clock_current avg i(vclock_supply) from=2.5u to=3.5u
 let clock_power_uw = -clock_current * supply * 1e6
-let driver_power_uw = -mdac_current * supply * 1e6
 
 print p2e_to_lat_ns lat_to_p2_ns p2_to_p1_ns clk_to_lat_ns p1e_to_p1_ns p1_to_p2_ns clk_to_p2_ns
-print rise_sequence_ns fall_sequence_ns clock_power_uw driver_power_uw
+print p2l_to_p1_ns rise_sequence_ns fall_sequence_ns clock_power_uw
 print margin_ns
 .endc
 .end

@@ -1,5 +1,7 @@
 .PHONY: switch-sweep
 
-# on-resistance of the mdac switches at ss, tt and ff, recorded in doc/switches.rst
+# conductance of the mdac switches at ss, tt and ff, recorded in doc/switches.rst
 switch-sweep:
-	python3 scripts/switch_sweep.py --folder build/switch_sweep | tee build/switch_sweep.txt
+	@mkdir -p build
+	python3 scripts/switch_sweep.py --folder build/switch_sweep > build/switch_sweep.txt
+	@cat build/switch_sweep.txt

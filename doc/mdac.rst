@@ -1,0 +1,221 @@
+MDAC
+====
+
+The mdac is the switched-capacitor network of the 1.5-bit stage. It holds two capacitor banks, A
+and B, that take turns around the OTA: one bank amplifies the residue while the other samples it.
+Each bank has, on each side, a sampling capacitor Cs of 0.5 pF split into two halves and a
+feedback capacitor Cf of 0.5 pF, all built from cap_cmim units of 250 fF. The switches are
+bottom-plate switches. The top plates go to vtop (about 0.2 V, the OTA input common mode) while
+a bank samples and to the summing nodes sump and sumn while it amplifies, and each top plate
+opens before its bottom plates so that the sample is taken on the top plate alone.
+
+Operation
+---------
+
+In the amplify phase the Cf bottom plates are on the OTA outputs and the Cs bottom plates are
+switched to the references that the stage digit selects, so the differential output is
+
+    outp - outn = 2 (v_sampled) - d VREF, with d = -1, 0 or +1 and VREF = vrefp - vrefn.
+
+The two Cs halves of a side go to the same reference for d = +1 or -1, and one to each reference
+for d = 0, so d = 0 needs no mid-level reference.
+
+===== ===== ===== ========================== ==========================
+digit dp    dn    p side, Cs halves 1 and 2  n side, Cs halves 1 and 2
+===== ===== ===== ========================== ==========================
++1    1     0     vrefp, vrefp               vrefn, vrefn
+0     0     0     vrefp, vrefn               vrefp, vrefn
+-1    0     1     vrefn, vrefn               vrefp, vrefp
+===== ===== ===== ========================== ==========================
+
+Only bank A has input switches. In the first cycle of a conversion bank A samples vinp and vinn
+in phase 1 (in_a asserted), with its top plates on vtop through p1e, so the input is sampled when
+p1e falls. In the phase 2 that follows (hold asserted) both its Cs and its Cf are fed back, which
+puts the sampled input on the OTA outputs at unity gain. In the second cycle bank A amplifies its
+own held charge, so the input is sampled once. From then on the bank that amplifies (amp_a
+asserted for A) has its top plates on the summing nodes, and the other bank has its top plates on
+vtop and all its bottom plates on the OTA outputs, where it samples the residue until p2e falls.
+The Cf bottom plates of both banks are on the outputs in every phase 2.
+
+Gate logic
+----------
+
+Each select is held by a latch that is transparent while the phase that it gates is low: in_a by
+p1, and amp_a, hold, dp and dn by p2. A select that changes after the falling clk edge is thus
+taken up before p2 rises, and cannot cut a phase short. The gate nets of the switches are:
+
+============ ===================================== =====================================
+gate net     asserted when                         switches
+============ ===================================== =====================================
+a_vtop       p1e and in_a, or p2e and not amp_a    bank A top plates to vtop
+a_sum        p2 and amp_a                          bank A top plates to sump, sumn
+a_in         p1 and in_a                           bank A bottom plates to vinp, vinn
+a_out        p2l and not a_dac                     bank A Cs halves to outp, outn
+a_dac        amp_a and not hold (static)           enables the bank A reference gates
+a_pos ...    p2 and a_dac and dp (and so on)       bank A Cs halves to vrefp or vrefn
+b_vtop       p2e and amp_a                         bank B top plates to vtop
+b_sum        p2 and not amp_a                      bank B top plates to sump, sumn
+b_out        p2l and not b_dac                     bank B Cs halves to outp, outn
+b_dac        not amp_a and not hold (static)       enables the bank B reference gates
+f_out        p2l                                   Cf of both banks to outp, outn
+============ ===================================== =====================================
+
+p2l is p2 with its falling edge delayed by a weak inverter on 10 fF (M233, C21). The bottom plates
+of the amplifying and the sampling bank therefore open after their top plates, so a held charge is
+not disturbed when phase 2 ends. p2l falls 0.6 to 1.4 ns after p2 and at least 1.1 ns before p1
+or p1e rises (clock generator bench, see its document).
+
+M231 and M232 hold the summing nodes at vtop in phase 1, when no bank is on them.
+
+Ports
+-----
+
+========== ========= ==================================================================
+port       direction description
+========== ========= ==================================================================
+vdda, vss  supply    1.08 to 1.32 V
+vinp, vinn input     input, through the 500 ohm source of the bench
+vrefp      input     VCM + 0.25 V
+vrefn      input     VCM - 0.25 V
+vtop       input     top-plate level, about 0.2 V, from the bias block
+sump, sumn inout     summing nodes, to the OTA inputs (sumn to inp, sump to inn)
+outp, outn inout     OTA outputs
+p1, p1e    input     phase 1 and its early copy, from the clock generator
+p2, p2e    input     phase 2 and its early copy
+amp_a      input     bank A amplifies (1) or samples (0) in the next phase 2
+in_a       input     bank A samples the input in the next phase 1
+hold       input     the next phase 2 holds the input with both caps fed back
+dp, dn     input     stage digit, +1 for dp, -1 for dn, 0 for neither
+========== ========= ==================================================================
+
+The selects come from the sequencer's drivers, which change them within 2 ns of the falling clk
+edge.
+
+Devices
+-------
+
+Every device carries the reason for its size beside it in xschem/mdac.sch. The groups are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 5 31
+
+   * - devices
+     - type
+     - W / L
+     - ng
+     - purpose
+   * - C1 to C16
+     - cap_cmim
+     - 12.86u x 12.86u
+     -
+     - 250 fF units, per bank and side two Cs halves and two units of Cf
+   * - M171, M189, M207, M219
+     - nmos
+     - 4u / 0.13u
+     - 2
+     - top plate to vtop
+   * - M172, M190, M208, M220
+     - nmos
+     - 4u / 0.13u
+     - 2
+     - top plate to summing node
+   * - M173 to M176, M191 to M194, M209, M210, M221, M222
+     - nmos, pmos
+     - 4u, 6u / 0.3u
+     - 2
+     - Cf input and output gates
+   * - M177 to M180, M183 to M186, M195 to M198, M201 to M204, M211, M212, M215, M216, M223, M224, M227, M228
+     - nmos, pmos
+     - 2u, 3u / 0.3u
+     - 1
+     - Cs half input and output gates
+   * - M181, M187, M199, M205, M213, M217, M225, M229
+     - pmos
+     - 3u / 0.13u
+     - 1
+     - Cs half to vrefp
+   * - M182, M188, M200, M206, M214, M218, M226, M230
+     - nmos
+     - 1.5u / 0.13u
+     - 1
+     - Cs half to vrefn
+   * - M231, M232
+     - nmos
+     - 1u / 0.13u
+     - 1
+     - summing node reset
+   * - M1 to M44
+     - nmos, pmos
+     - 0.3u to 0.6u / 0.13u
+     - 1
+     - phase inverters and the five select latches
+   * - M45 to M170
+     - nmos, pmos
+     - 0.3u to 2u / 0.13u
+     - 1
+     - gate logic and drivers of both banks
+   * - M233 to M242, C21
+     - nmos, pmos, cap_cmim
+     - 0.3u to 1.2u / 0.13u, M233 and M234 l=1u, C21 2.6u x 2.6u
+     - 1
+     - late phase 2 (p2l)
+   * - C17 to C20
+     - capa
+     - 5 fF
+     -
+     - wire loads of a_in, a_in_b, f_out and f_out_b
+
+The switch sizes come from the conductance sweep described in MDAC switches. In the gate logic a
+series stack is as many times the minimum width as it has devices, an inverter's PMOS is twice its
+NMOS, and the last inverter of a gate net is sized for the switch gates that it drives (16u of NMOS and
+24u of PMOS on a_in and a_in_b, the largest). The wires of the summing nodes and outputs are
+counted at the top level (5 fF and 10 fF).
+
+Settling
+--------
+
+The settle bench (benches/settle.sp) simulates the whole analog core of the top level: mdac, OTA,
+clock generator, bias block and comparator pair. The comparators and the sampling bank are the
+OTA's load, as in a conversion. The sources ramp up from zero over 1 us (uic) and the clock is
+held high through the ramp. Four cycles of sample and hold follow, at 1 MHz with 1 ns edges
+through 50 ohm, with the input at +0.5 V differential through 500 ohm on each side and the
+selects through 1 kOhm, 1 ns after each falling clk edge. Then one phase 1 resets the OTA, and
+the amplify phase with d = +1 is held for 5 us.
+
+A full-scale input gives the largest residue that the converter makes, 2 (0.5 V) - 0.5 V = 0.5 V,
+and the output steps from the reset level (0 V differential) to it. The stage is symmetric, so a
+negative input gives the mirrored step. settle.error_mv is the residue 400 ns after p2 rises minus
+the residue 4.98 us after p2 rises. It is taken from the difference vector, because ngspice keeps
+only seven digits of a measure, and it is printed in mV although its values are microvolts.
+
+All figures come from the schematic, from ``signoff sim signoff/weytrip.toml settle --corner
+CORNER``.
+
+=================================== ============ ============ ============
+figure                              tt           slow         fast
+=================================== ============ ============ ============
+held input (mV)                     499.75       499.78       499.70
+residue after 5 us (mV)             499.11       499.37       499.87
+2 x held - VREF (mV)                499.51       499.55       499.40
+time to within 1 mV of final (ns)   144.1        130.6        151.7
+settle.error_mv at 400 ns (mV)      0.00056      0.00022      0.0059
+time per run (s)                    53           55           52
+=================================== ============ ============ ============
+
+The residue is within 1 mV of its final value about 150 ns into the amplify phase, so the read at
+400 ns leaves more than twice the time needed. At fast the error at 400 ns is set by a drift of
+the residue at 85 C rather than by settling. From 0.6 us on the residue falls linearly by
+1.5 uV/us (6.4 uV above its final value at 0.6 us, 4.4 uV at 2 us and 1.4 uV at 4 us), so the
+5.9 uV at 400 ns is the drift still to come. These points were read with extra measures in one run
+of the fast deck outside CI.
+
+The residue differs from twice the held input by -0.40 mV at tt, -0.18 mV at slow and +0.47 mV at
+fast, which is under 0.25 LSB. That static error is not part of the settle row.
+
+The same bench was run once outside CI with ``--at vin=-0.5`` at tt, which gave the mirror of
+the positive step (0.00058 mV, 144.1 ns to within 1 mV), and at two crossings of the
+specification's ranges: slow at 85 C (0.0018 mV, 181.5 ns) and fast at 1.08 V (0.0046 mV,
+153.3 ns). Each run took 52 to 56 s.
+
+Not run: mismatch, an extracted layout, and the crossings with passives at the opposite corner.
