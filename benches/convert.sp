@@ -1,7 +1,6 @@
 weytrip convert bench, one DC input a run
 .include $ROOT/spice/weytrip.spice
 
-.param vin=0.12207
 .param vcm={vdd/2}
 
 * power-up ramp of 1 us on every bench source

@@ -1,95 +1,203 @@
 comparator trip points by clocked bisection
-.param dvcm=0
 .param vcm={vdd/2}
 
-* supplies and references
+* The references come straight from the bench sources. Through 10 ohm, with 1 pF or 10 pF on
+* the pin, one mismatch sample in 30 at slow stopped with "timestep too small" at refp while a
+* latch resolved, and the comparators draw only gate charge from them.
 vdda vdda 0 {vdd}
 vrefp_source refp 0 {vcm+0.25}
 vrefn_source refn 0 {vcm-0.25}
 
-* bias and clocks
+* The bench current source gets the 1 pF of its pin and wiring. A bare current source leaves
+* ibias a cascode drain with 5 fF on it, and the time step collapses there at lat edges.
 ibias vdda ibias 5u
+cpin_ibias ibias 0 1p
 xbias vdda 0 ibias vbp vbpc vbnc vbn vtail vtop bias
-vclock clock_s 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
-rclock clock_s clk 50
-xclock vdda 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat clkgen
 
-* inputs equal in phase 1, differential in phase 2
+* lat, p1 and p1b come through copies of the clock generator's output drivers, fed with 0.3 ns
+* edges and timed as its outputs at tt (clk falls at 20 ns and rises at 520 ns of each 1 us
+* cycle). The whole clock generator costs four times as much per decision and would put the
+* bench far over its time budget.
+vlatn latn 0 pulse(0 {vdd} 21.9n 0.3n 0.3n 501.6n 1u)
+xlat lat latn vdda 0 clock_driver wn=1u wp=2u
+vp1n p1n 0 pulse(0 {vdd} 21.7n 0.3n 0.3n 579n 1u)
+xp1 p1 p1n vdda 0 clock_driver wn=1u wp=2u
+vp1bn p1bn 0 pulse({vdd} 0 21.7n 0.3n 0.3n 579n 1u)
+xp1b p1b p1bn vdda 0 clock_driver wn=1u wp=2u
+cwire_lat lat 0 10f
+cwire_p1 p1 0 10f
+cwire_p1b p1b 0 10f
+
+.subckt clock_driver out in vdd vss wn=1u wp=2u
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
+.ends
+
+* inputs equal in phase 1, differential from 10 ns into phase 2 until p1 rises
 vcm_source common 0 {vcm+dvcm}
-vpos_source inp_s common pulse(0 0 510n 1n 1n 10u 20u)
-vneg_source common inn_s pulse(0 0 510n 1n 1n 10u 20u)
+vpos_source inp_s common pulse(0 0 30n 1n 1n 570n 1u)
+vneg_source common inn_s pulse(0 0 30n 1n 1n 570n 1u)
 rinp inp_s inp 500
 rinn inn_s inn 500
 
 xdut vdda 0 inp inn refp refn lat p1 p1b vtail dhi dlo cmp_pair
-cdhi dhi 0 5f
-cdlo dlo 0 5f
+cload_dhi dhi 0 5f
+cload_dlo dlo 0 5f
 
 .control
 option noinit
+
+* The operating point goes straight to ngspice's transient solution, 4 us in 20 ns steps, which
+* leaves the bias settled to 1 uV. Newton, gmin and source stepping fail in about half of the
+* mismatch samples at ss, because the decided latch leaves its internal nodes without current,
+* and their failed attempts cost 1 s. Steps of 100 ns stalled on one tail sizing.
+optran 0 0 0 20n 4u 0
 set appendwrite
 save v(inp) v(inn) v(lat) v(dhi) v(dlo)
 + v(xdut.tin_hi) v(xdut.tref_hi) v(xdut.tin_lo) v(xdut.tref_lo)
 + @n.xdut.xm5_hi.nsg13_lv_nmos[vdss] @n.xdut.xm6_hi.nsg13_lv_nmos[vdss]
 + @n.xdut.xm5_lo.nsg13_lv_nmos[vdss] @n.xdut.xm6_lo.nsg13_lv_nmos[vdss]
 
-foreach side 1 2
-  if $side = 1
-    set output = dhi
-    set below = 0.025
-    set above = 0.225
-  else
-    set output = dlo
-    set below = -0.225
-    set above = -0.025
-  end
-  let step = 0
-  while step < 9
-    let vd = ($below + $above)/2
-    let half = vd/2
-    alter @vpos_source[pulse] = [ 0 $&half 510n 1n 1n 10u 20u ]
-    alter @vneg_source[pulse] = [ 0 $&half 510n 1n 1n 10u 20u ]
-    tran 1n 1030n 0 10n
-    write trip.raw v(inp) v(inn) v(lat) v(dhi) v(dlo)
-
-    meas tran supply find v(lat) at=1028n
-    meas tran decision find v($output) at=1028n
-    if decision > supply/2
-      set above = "$&vd"
-    else
-      set below = "$&vd"
-    end
-    let step = step + 1
-  end
-
-  * tails at the decision of the last step
-  let level = supply/2
-  meas tran edge when v(lat)=$&level rise=1
-  let probe = edge + 1n
-  if $side = 1
-    let vds5 = v(xdut.tin_hi)
-    let vds6 = v(xdut.tref_hi)
-    let vdsat5 = @n.xdut.xm5_hi.nsg13_lv_nmos[vdss]
-    let vdsat6 = @n.xdut.xm6_hi.nsg13_lv_nmos[vdss]
-  else
-    let vds5 = v(xdut.tin_lo)
-    let vds6 = v(xdut.tref_lo)
-    let vdsat5 = @n.xdut.xm5_lo.nsg13_lv_nmos[vdss]
-    let vdsat6 = @n.xdut.xm6_lo.nsg13_lv_nmos[vdss]
-  end
-  let vdsmargin5 = vds5 - vdsat5
-  let vdsmargin6 = vds6 - vdsat6
-  meas tran margin5 find vdsmargin5 at=$&probe
-  meas tran margin6 find vdsmargin6 at=$&probe
-  if $side = 1
-    let hi_tail5_margin_mv = 1e3*margin5
-    let hi_tail6_margin_mv = 1e3*margin6
-    print hi_tail5_margin_mv hi_tail6_margin_mv
-  else
-    let lo_tail5_margin_mv = 1e3*margin5
-    let lo_tail6_margin_mv = 1e3*margin6
-    print lo_tail5_margin_mv lo_tail6_margin_mv
-  end
+* One continuous run, stopped 116 ns after each rising lat edge, once p1 has reset the input
+* gates. The decision is read there and the next input is set while the inputs are equal, so
+* every cycle is one clocked decision.
+let limit = 28
+let cycle = 0
+while cycle < limit
+  let pause = cycle*1e-6 + 640e-9
+  stop when time = $&pause
+  let cycle = cycle + 1
 end
+let ends = vector(limit)
+
+* Each search starts at its expected trip and steps outward by 7.5 mV, doubling, until the
+* decision changes. Bisection then closes the bracket to 0.94 mV or less. The upper search
+* starts at +VREF/4, and the lower one at the negated upper trip, since process and temperature
+* move both trips outward or inward together.
+let side = 1
+let expected = 0.125
+let vd = expected
+let stride = 7.5e-3
+let below = 0
+let above = 0
+let have_below = 0
+let have_above = 0
+let hi_cycle = -1
+let lo_cycle = -1
+let half = vd/2
+alter @vpos_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
+alter @vneg_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
+tran 0.5n 28u 0 50n
+set run = $curplot
+
+let cycle = 0
+while cycle < limit
+  let last = length(time) - 1
+  let ends[cycle] = last
+  let level = v(lat)[last]/2
+  if side = 1
+    let decided = v(dhi)[last]
+  else
+    let decided = v(dlo)[last]
+  end
+
+  if decided > level
+    let above = vd
+    let have_above = 1
+  else
+    let below = vd
+    let have_below = 1
+  end
+
+  let closed = 0
+  if have_above and have_below
+    if above - below < 0.95e-3
+      let closed = 1
+    else
+      let vd = (above + below)/2
+    end
+  else
+    if have_above
+      let vd = above - stride
+    else
+      let vd = below + stride
+    end
+    let stride = 2*stride
+    if abs(vd) > 0.5
+      echo "no trip point within the full scale"
+      break
+    end
+  end
+
+  if closed
+    if side = 1
+      let hi_cycle = cycle
+      let side = 2
+      let vd = -(above + below)/2
+      let stride = 7.5e-3
+      let have_below = 0
+      let have_above = 0
+    else
+      let lo_cycle = cycle
+      break
+    end
+  end
+
+  let half = vd/2
+  alter @vpos_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
+  alter @vneg_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
+  let cycle = cycle + 1
+  resume
+end
+
+* tail headroom 1 ns after lat rises in the last decision of each search
+let level = v(lat)[0]/2
+let start = hi_cycle*1e-6
+meas tran edge when v(lat)=$&level rise=1 from=$&start
+let probe = edge + 1e-9
+let margin5 = v(xdut.tin_hi) - @n.xdut.xm5_hi.nsg13_lv_nmos[vdss]
+let margin6 = v(xdut.tref_hi) - @n.xdut.xm6_hi.nsg13_lv_nmos[vdss]
+meas tran tail5 find margin5 at=$&probe
+meas tran tail6 find margin6 at=$&probe
+let hi_tail5_margin_mv = 1e3*tail5
+let hi_tail6_margin_mv = 1e3*tail6
+print hi_tail5_margin_mv hi_tail6_margin_mv
+
+let start = lo_cycle*1e-6
+meas tran edge when v(lat)=$&level rise=1 from=$&start
+let probe = edge + 1e-9
+let margin5 = v(xdut.tin_lo) - @n.xdut.xm5_lo.nsg13_lv_nmos[vdss]
+let margin6 = v(xdut.tref_lo) - @n.xdut.xm6_lo.nsg13_lv_nmos[vdss]
+meas tran tail5 find margin5 at=$&probe
+meas tran tail6 find margin6 at=$&probe
+let lo_tail5_margin_mv = 1e3*tail5
+let lo_tail6_margin_mv = 1e3*tail6
+print lo_tail5_margin_mv lo_tail6_margin_mv
+
+* one plot a decision, as the trip extractor reads them
+let count = lo_cycle + 1
+let cycle = 0
+while cycle < count
+  let first = 0
+  if cycle > 0
+    let first = ends[cycle-1]
+  end
+  let final = ends[cycle]
+  set first = "$&first"
+  set final = "$&final"
+  setplot new
+  let time = {$run}.time[$first,$final]
+  let lat = {$run}.v(lat)[$first,$final]
+  let inp = {$run}.v(inp)[$first,$final]
+  let inn = {$run}.v(inn)[$first,$final]
+  let dhi = {$run}.v(dhi)[$first,$final]
+  let dlo = {$run}.v(dlo)[$first,$final]
+  setscale time
+  write trip.raw lat inp inn dhi dlo
+  setplot $run
+  let cycle = cycle + 1
+end
+let decisions = count
+print decisions
 .endc
 .end

@@ -15,7 +15,7 @@ import numpy as np
 from . import ngspice, raw
 
 SETTLE_S = 20e-9
-CELLS = ("cmp_pair", "bias", "clkgen")
+CELLS = ("cmp_pair", "bias")
 
 
 class TripError(ValueError):

@@ -1,0 +1,263 @@
+Comparator pair
+===============
+
+cmp_pair holds the two threshold comparators of the 1.5-bit stage. The upper one (hi) trips at
++VREF/4 = +125 mV of differential input and drives dhi, the lower one (lo) trips at -125 mV and
+drives dlo. Each follows the published 3.3 V circuit ("A CMOS Dynamic Comparator for Pipelined
+ADCs with Improved Speed/Power Ratio", Liu Ke and Yang Haigang, Chinese Journal of
+Semiconductors, 2008, section 4 "Proposed comparator"). An input pair and a reference pair, each
+on a switched current source, feed a cross-coupled latch with PMOS reset accelerators, and two
+inverters buffer the latch nodes. The threshold is built into the reference pair, so the stage
+has no ladder, and the comparators draw current only while they decide.
+
+Operation
+---------
+
+lat is high during phase 1 and low during phase 2. Both comparators share lat, p1 and vtail, and
+their local buffers make latd (lat delayed) and p1d (p1 held past its falling edge).
+
+When clk falls, p1 and then lat fall. The tail switches M15 and M16 open, latd falls, and M9 to
+M14 pull the latch outputs and nodes A and B to vdda. The input gates are still held at vrefp by
+M21 to M24, and they are released when p1d falls, about 5 ns after p1 (7.0 ns after clk at tt,
+8.5 ns at slow, 6.2 ns at fast). This is after the latch reset has kicked the gates and before p2
+starts to move the OTA outputs (9.6, 13.1 and 7.9 ns after clk). These times come from a
+transient of the clock generator driving cmp_pair with the first-cut sizes, outside the project's
+benches. From then on C1 and C2 carry the change of the OTA outputs onto the floating gates,
+0.85 of it at slow, and the stored reset level keeps both pairs at one common mode whatever the
+input common mode is.
+
+When clk rises, lat rises and the tail switches close. latd follows late (M31 is a weak
+pull-down), so A and B are held at vdda while the tail currents start and both pairs begin in
+saturation, as the accelerators M13 and M14 do in the published circuit. The outputs switch
+1.47 to 2.16 ns after lat rises, and once one latch node has fallen the current stops. The
+decision is held for the rest of phase 1 and is captured by the sequencer at the falling clk
+edge. p1 rises about 80 ns after lat and resets the input gates to vrefp for the next cycle.
+
+The reference pair of hi has refn on M3 (node A) and refp on M4 (node B), and lo has them swapped.
+With the OTA outputs equal, the reference pair steers I6 to one side, and the comparator flips
+when the input pair's imbalance outweighs it. The trip points are therefore set by W6/W5, the
+input pair's inversion level and the coupling ratio. At 1.2 V the input pair sits in moderate
+inversion, so the trip grows with absolute temperature unless I6/I5 falls with it. M5 is drawn
+at L = 0.7u against the 1u of the vtail diode in the bias block, so I5 rises against I6 as the
+temperature rises. W3 still moves the trips, by about 5 mV per um, which shows that the
+reference pair is not fully steered while the latch decides. Both were sized by the ratio sweep
+below.
+
+Ports
+-----
+
+====== ========= ==========================================================================
+port   direction description
+====== ========= ==========================================================================
+vdda   supply    1.08 to 1.32 V
+vss    supply    ground
+inp    input     positive OTA output, coupled through C1 of each comparator
+inn    input     negative OTA output, coupled through C2
+refp   input     vrefp, VCM + 0.25 V, also the reset level of the input gates
+refn   input     vrefn, VCM - 0.25 V
+lat    input     latch clock from the clock generator, high in phase 1
+p1     input     phase 1, resets the input gates
+p1b    input     complement of p1, not connected inside (the local buffer makes p1db)
+vtail  input     tail gate level from the bias block (diode of 2 uA in W = 2u, L = 1u)
+dhi    output    1 when the input is above +125 mV, valid 2.2 ns after lat rises at slow
+dlo    output    1 when the input is above -125 mV
+====== ========= ==========================================================================
+
+Devices
+-------
+
+The two comparators are identical except for the reference pair's gates. Names carry _hi or _lo.
+
+============= ======== ============== ==== ==================================================
+device        type     W / L          ng   purpose
+============= ======== ============== ==== ==================================================
+M1, M2        nmos     8u / 1u        2    input pair
+M3, M4        nmos     4u / 1u        1    reference pair
+M5            nmos     21u / 0.7u     4    input tail
+M6            nmos     14.5u / 2u     2    reference tail
+M15           nmos     4u / 0.13u     1    input tail switch on lat
+M16           nmos     3u / 0.13u     1    reference tail switch on lat
+M7, M8        nmos     3u / 0.4u      1    latch
+M10, M11      pmos     1u / 0.13u     1    latch
+M9, M12       pmos     0.5u / 0.13u   1    output reset
+M13, M14      pmos     1u / 0.13u     1    node A and B reset (accelerators)
+M17, M18      pmos,    1u, 0.5u /     1    output buffer
+              nmos     0.13u
+M19, M20      pmos,    1u, 0.5u /     1    dummy buffer on the other latch node
+              nmos     0.13u
+M21, M22      nmos     0.5u / 0.13u   1    gate reset to vrefp
+M23, M24      pmos     2u / 0.13u     1    gate reset to vrefp
+C1, C2        cap_cmim 8u x 8u             input coupling
+M31, M32      nmos,    0.3u / 2u,     1    lat inverter with a slow pull-down
+              pmos     1u / 0.13u
+M33, M34      nmos,    1u, 2u /       1    latd driver
+              pmos     0.13u
+M35, M36      nmos,    1u / 0.13u,    1    p1 inverter with a slow pull-up
+              pmos     0.3u / 4u
+M37, M38      nmos,    0.5u, 1u /     1    p1d driver
+              pmos     0.13u
+============= ======== ============== ==== ==================================================
+
+C_lat (4 fF) and C_vtail (2 fF) are estimated wire loads. The schematic gives the reason for
+every size beside its device.
+
+Ratio sweep
+-----------
+
+``make ratio-sweep`` runs the trip bench (dvcm = 0, no mismatch) at -40, 27 and 85 C for each of
+ss at 1.08 V, tt at 1.2 V and ff at 1.32 V, with the tail and reference pair sizes of the netlist
+replaced by each candidate's. Every candidate has the drawn tail switches (M15 4u, M16 3u). The
+sweep also prints I6/I5 from a DC run of the two tails on the bias block's vtail with 0.2 V on
+their drains. The table goes to build/ratio_sweep.txt. The error is the larger of the two trip
+magnitudes' distances from 125 mV, negative when a trip lies inside +/-125 mV, and the slope is
+that of the mean trip magnitude from -40 to 85 C. All figures come from the schematic.
+
+=============== ============ ============ ==== ========== ======= ====== ====== ======
+candidate       W5/L5 x ng   W6/L6 x ng   W3   worst      largest slope  slope  slope
+                (um)         (um)         (um) error (mV) I6/I5   ss     tt     ff
+                                                                  (uV/K) (uV/K) (uV/K)
+=============== ============ ============ ==== ========== ======= ====== ====== ======
+first-cut tails 20/1 x4      13/2 x2      2    +17.77     0.612   +161   +182   +186
+L6 3            20/1 x4      14.6/3 x2    2    +18.71     0.594   +142   +171   +188
+L5 0.7          21/0.7 x4    13/2 x2      2    -27.78     0.596   +52    +89    +117
+L5 0.7 W6 15    21/0.7 x4    15/2 x2      2    +33.71     0.730   +7     +70    +118
+L5 0.7 W6 13.8  21/0.7 x4    13.8/2 x2    2    -16.54     0.649   +41    +85    +119
+W3 1            21/0.7 x4    13.8/2 x2    1    -15.61     0.649   +37    +89    +115
+W3 4            21/0.7 x4    13.8/2 x2    4    -24.03     0.649   +7     +59    +110
+W3 4 W6 14.4    21/0.7 x4    14.4/2 x2    4    -15.60     0.689   -8     +59    +117
+W3 4 W6 14.7    21/0.7 x4    14.7/2 x2    4    +12.20     0.709   -15    +59    +113
+W3 4 W6 14.5    21/0.7 x4    14.5/2 x2    4    -13.73     0.696   -8     +59    +114
+=============== ============ ============ ==== ========== ======= ====== ====== ======
+
+The last candidate is the one drawn. Its nine points:
+
+======= ====== ===== ======== ======== ==========
+process temp   I6/I5 hi trip  lo trip  error
+        (C)          (mV)     (mV)     (mV)
+======= ====== ===== ======== ======== ==========
+ss      -40    0.696 +132.05  -133.45  +8.45
+ss      27     0.576 +127.34  -128.75  +3.75
+ss      85     0.505 +131.06  -132.47  +7.47
+tt      -40    0.620 +119.81  -119.35  -5.65
+tt      27     0.518 +120.70  -120.23  -4.77
+tt      85     0.460 +127.19  -126.72  +2.19
+ff      -40    0.551 +111.27  -111.74  -13.73
+ff      27     0.468 +115.83  -116.30  -9.17
+ff      85     0.421 +125.93  -125.46  +0.93
+======= ====== ===== ======== ======== ==========
+
+The sweep takes 2 min 28 s on three cores. Its worst error of 13.7 mV is within the 25 mV that
+the budget gives process and temperature, and the mismatch runs below add the rest. I6/I5 stays
+under 0.85 for every candidate.
+
+The first-cut tails drift by about +180 uV/K. A longer reference tail (L6 = 3u) did not help, and
+L6 = 4u never decided high (see the design notes). A shorter input tail (L5 = 0.7u) halved the
+drift at ss and tt, and a 4u reference pair flattened it further. W6 = 14.5u centres the nine
+points. The trips rise steeply with W6 (2 to 3 mV per percent), so W6 carries the centring.
+
+Results
+-------
+
+All figures come from the schematic, from ``signoff sim signoff/weytrip.toml BENCH --corner
+CORNER`` (trip with ``--samples 0 --at dvcm=-0.1,0,0.1`` for the nominal trips and
+``--samples 10`` for mismatch, seed as signoff draws it). Time per run is the ngspice run of one
+sample. Trip runs ran three at a time, decision runs one at a time.
+
+========================================== ============ ============ ============
+figure                                     tt           slow         fast
+========================================== ============ ============ ============
+hi trip, no mismatch (mV)                  +120.70      +132.05      +125.93
+lo trip, no mismatch (mV)                  -120.23      -133.45      -125.46
+change of either trip over dvcm +/-0.1 V   0.00         0.93         0.93
+trip_hi, abs(mean) + 3 sigma, 10 samples   not run      24.7         20.1
+trip_lo, abs(mean) + 3 sigma, 10 samples   not run      25.4         15.4
+sigma of hi, lo over 10 samples (mV)       not run      6.4, 6.0     6.1, 4.9
+M5 Vds - Vdsat, no mismatch (mV)           218          164          282
+M6 Vds - Vdsat, no mismatch (mV)           215          124          309
+least M5, M6 Vds - Vdsat, 10 samples (mV)  not run      136, 104     260, 286
+trip run time, mean (max) (s)              4.7 (4.7)    5.3 (6.7)    5.8 (7.5)
+decision.delay_ns (ns)                     1.68         2.16         1.47
+decision run time (s)                      6.5          6.3          6.0
+========================================== ============ ============ ============
+
+The 3 sigma rows give the worst of dvcm = -0.1, 0 and +0.1, as the rows trip_hi and trip_lo are
+judged, and their limit is 60 mV. The trip run times at slow and fast are over the 30 mismatch
+runs, and at tt over the three runs without mismatch. The machine was shared with other jobs,
+and a slow run of 10 decisions alone on it took 3.9 s. Each search takes 5 decisions when its
+trip lies within 7.5 mV of where it starts, and 7 or 9 otherwise, so a trip run makes 10 to 14
+decisions (11.6 on average at slow).
+
+The decision row is held at slow only.
+
+The crossings of supply against process and temperature, from ``make trip CORNER=... VDD=...
+TEMP=...`` (schematic, no mismatch), stay as close to 125 mV as the corners do. The ratio sweep
+covers ss at 85 C and ff at -40 C.
+
+======= ======== ======== ======== ========
+process supply   temp     hi trip  lo trip
+        (V)      (C)      (mV)     (mV)
+======= ======== ======== ======== ========
+ff      1.08     85       +120.45  -120.92
+ss      1.32     -40      +130.13  -130.59
+======= ======== ======== ======== ========
+
+Not run yet: the full 40 samples (CI runs them), mismatch at tt, the sf and fs corners, passives
+at the opposite corner to the transistors (C1 and C2 against the input pair's gate capacitance
+set the coupling ratio), and the extracted layout, which is not drawn.
+
+Benches
+-------
+
+Both benches hold cmp_pair with the bias block. lat, p1 and p1b come through copies of the clock
+generator's output drivers (W = 1u and 2u), fed with 0.3 ns edges and timed as the clock
+generator's outputs at tt, where p1 falls 1.9 ns and lat 2.2 ns after clk falls, and lat rises
+3.9 ns and p1 81 ns after clk rises. Each line carries 10 fF of wiring. The whole clock generator costs four
+times as much per decision and would put the trip bench far over its 5 s. The inputs are driven
+through 500 ohm with 1 ns edges. They are equal in phase 1 and step to the test input 10 ns into
+phase 2, and return when p1 rises. vrefp and vrefn come straight from the bench sources (see the
+design notes), and ibias has 1 pF of pin load.
+
+A bench is one continuous transient at 1 MHz. It stops 116 ns after each rising lat edge, reads
+the decision, and sets the next input while the inputs are equal, so each bisection step is one
+clocked decision after a reset. The operating point is taken with clk high and the gates reset.
+It uses ngspice's transient solution (4 us in 20 ns steps), because Newton and gmin stepping fail
+on the decided latch in about half of the mismatch samples.
+
+The trip bench searches each comparator in turn. A search starts at its expected trip (+125 mV
+for hi, the negated hi trip for lo) and steps outward by 7.5 mV, doubling, until the decision
+changes, then bisects to a bracket of 0.94 mV. A search that passes the full scale stops. The
+bench writes one plot a decision (time, lat, inp, inn, dhi, dlo) to trip.raw, which
+``python3 -m weytrip.trip`` reads. It also prints Vds - Vdsat of M5 and M6 of each comparator
+1 ns after lat rises in the last decision of its search. The load on dhi and dlo is 5 fF.
+
+The decision bench runs the same search, then decides 5 mV above and 5 mV below the bracket's
+centre. Each is timed from lat at 50% to the rising output at 50%, which is dhi or dlo above
+the trip and the complementary buffer below it. Outputs and complements carry cload (20 fF).
+decision.delay_ns is the largest of the four.
+
+Changes from the published circuit
+----------------------------------
+
+================================ ==============================================================
+change                           reason
+================================ ==============================================================
+input pair coupled through C1,   At 1.2 V a DC-coupled input pair at VCM - 0.1 V leaves M5
+C2 and reset to vrefp in phase 1 with little Vds at slow, and its current and the trip move
+                                 with the input common mode. With the gates reset to vrefp
+                                 both pairs share one common mode, so the trips moved by under
+                                 1 mV over dvcm = -0.1 to +0.1 V, and M5 keeps 164 mV of
+                                 Vds - Vdsat at slow.
+tail gates held at vtail, tails  Switching the tail gates between vss and vtail would take
+switched by M15, M16 in series   their gate charge from vtail at every lat edge and droop it
+                                 during the decision. The series switches keep the lat edges
+                                 off vtail.
+threshold set by W6/W5 and W3,   At 1.2 V the reference pair is steered hard by 0.5 V, so the
+not W3/W1 alone                  square-law relation between W3/W1 and the threshold does not
+                                 hold. The sizes come from the ratio sweep.
+M5 shorter than the vtail diode  Gives I6/I5 a negative temperature slope against the trip's
+                                 positive one.
+local lat and p1 buffers         latd holds A and B at vdda while the tails start, and p1d holds
+                                 the gate reset past the latch reset.
+output inverters on both latch   As published, the dummy buffer keeps the latch nodes equally
+nodes                            loaded.
+================================ ==============================================================

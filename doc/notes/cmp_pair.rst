@@ -1,0 +1,107 @@
+Comparator pair design notes
+============================
+
+Trip bench far over its time budget
+-----------------------------------
+
+The first trip bench took 37 s a run at slow, against 5 s.
+
+Cause: each of its 18 bisection steps was a separate transient of 1030 ns with its own operating
+point, and the whole clock generator was simulated with it. The operating point cost 0.6 s a step
+and the transient 1.4 s, three quarters of it in the clock generator's delay chains at each edge.
+
+Fix: the bench runs one continuous transient at the 1 MHz clock, stops once a cycle to read the
+decision and set the next input, and writes one plot a decision. lat, p1 and p1b come from copies
+of the clock generator's output drivers. The search starts at the expected trip, so a search
+takes 5 to 7 decisions. A slow run of 10 decisions alone on the machine now takes 3.9 s, and
+30 mismatch runs at slow, three at a time, took 5.3 s on average and 6.7 s at most.
+
+Common-mode shift never reached the trip bench
+----------------------------------------------
+
+The trip runs at dvcm = -0.1 and +0.1 gave the same trips as dvcm = 0.
+
+Cause: signoff writes its parameters ahead of the deck, and the deck's own ``.param dvcm=0`` came
+later, which ngspice takes as the value.
+
+Fix: the trip bench defines no default for dvcm, and the decision bench none for cload. A run now
+shows the input common mode at the set level.
+
+Decision bench stopped at the ibias node
+----------------------------------------
+
+The first decision run at tt stopped with "timestep too small" at the ibias node, at the
+first rising lat edge.
+
+Cause: the bench current source drove ibias, a cascode drain with 5 fF on it, as an ideal source,
+so the lat edges coupled into a node with almost no capacitance.
+
+Fix: both benches give ibias the 1 pF of a pin and its wiring. The decision bench has since run
+clean at tt, slow and fast.
+
+Operating point fell back to a transient
+----------------------------------------
+
+In 18 of 30 mismatch samples at slow, Newton, gmin stepping and source stepping all failed, and
+ngspice fell back to its transient operating point. The failed attempts cost about 1 s a run.
+
+Cause: with lat high the decided latch carries no current, so nodes A and B and the tail nodes are
+held only by leakage and the Jacobian is close to singular. The bias block adds a second solution
+at zero current.
+
+Fix: the benches start ngspice's transient operating point directly (4 us in 20 ns steps), which
+took 0.25 to 0.4 s in every sample tried. With 100 ns steps it stalled on the first-cut tails at
+ss, -40 C.
+
+Bisection ran past the full scale
+---------------------------------
+
+A candidate with the reference tail at L = 4u never decided high, and the search kept doubling
+its step up to 4 V of differential input.
+
+Cause: the search had no bound, and that candidate's larger reference tail drain gives the
+reference pair a current spike when lat rises, so its pair wins any input.
+
+Fix: a search that passes the full scale stops and leaves no trip, which the trip extractor
+reports as a failure. The candidate was dropped.
+
+Trip points drift with temperature
+----------------------------------
+
+The first-cut tails (M5 20u/1u, M6 13u/2u) moved the trips by +172 to +217 uV/K, from 111 mV at
+ff, -40 C to 143 mV at ss, 85 C (the ratio sweep on the first-cut netlist).
+
+Cause: with the reference pair fully steered, the trip is the input at which the input pair's
+imbalance equals I6. That input scales with the pair's overdrive, which rises with temperature,
+and the first-cut ratio I6/I5 fell by only 16% from -40 to 85 C.
+
+Fix: M5 is shortened to 0.7u (21u wide), which lets I5 rise against the 1u vtail diode with
+temperature, the reference pair is widened to 4u, and M6 to 14.5u to recentre. The slope is now
+-8 to +114 uV/K and the nine process and temperature points lie within -13.7 and +8.5 mV
+(``make ratio-sweep``).
+
+Tail switch drop above its target
+---------------------------------
+
+With the final tails, the 2u input tail switch M15 dropped 32 mV at slow 1 ns after lat rose, and
+the reference tail switch M16 20 mV, against at most 20 mV.
+
+Cause: at 1.08 V and -40 C a 2u switch has too much on-resistance for the tail currents, and
+the input tail carries the larger one.
+
+Fix: M15 is 4u and M16 3u, which drop 16 mV and 13 mV. The trips moved by at most 4 mV, within
+the centring of the ratio sweep, which was rerun with these switches.
+
+Time step collapsed at refp
+---------------------------
+
+One mismatch sample at slow (dvcm = +0.1, sample 5) stopped with "timestep too small" at refp
+while the latch of its tenth decision resolved.
+
+Cause: the bench fed vrefp through 10 ohm with 1 pF on the pin, a 10 ps node that the reference
+pair's gate charge kicks at every lat edge. With 10 pF that sample passed, but another (dvcm = 0,
+sample 1) stopped in the same way in its eleventh decision.
+
+Fix: both benches drive refp and refn straight from the bench sources. The comparators draw
+only gate charge from them, so the trips do not depend on it, and both samples then ran to
+their end with 12 decisions.
