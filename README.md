@@ -37,7 +37,62 @@ make where they are missing). `make check` builds everything from source, runs t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from one full
+`signoff run signoff/weytrip.toml` on this tree, run on 2026-12-25 with 8 cores; the numbers are
+those of its report, build/signoff/weytrip/report.json. No figure comes from an extracted layout
+or from the model, which do not exist yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
+
+| row | figure | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.2 | 23.5 | 17.1 |
+| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.8 | 26.9 | 15.8 |
+| decision | lat to output, 5 mV beyond the trip, 20 fF (ns) | 3 | | 2.16 | |
+| gain | least OTA DC gain over +/-0.5 V (dB) | 60 | 66.4 | 67.4 | 67.4 |
+| settle | residue error 400 ns into amplify, full-scale step (mV) | 1 | 0.0006 | 0.0002 | 0.0058 |
+| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | 60 | 73.5 | 68.1 | 73.8 |
+| stability_cm | worst common-mode phase margin (deg) | 45 | 79.3 | 76.5 | 79.6 |
+| startup | end of supply ramp to every bias within 2% (us) | 10 | 1.49 | 1.49 | 1.49 |
+| clock_order | least margin of the clock generator's edge order (ns) | 0 (min) | 0.85 | 1.40 | 0.56 |
+| convert_tt, convert | worst code error at the 8 DC inputs (LSB) | 2 | 1 | 0 | 0 |
+| power, power_stretch | analog blocks and clock generator at 100 kS/s (uW) | 240, 120 (tt) | 54.7 | 48.5 | 62.1 |
+| logic_reset | unknown outputs after reset in Icarus | 0 | 0 | | |
+
+The trip rows' tt figures are over 39 of the 40 seeds at dvcm = +0.1 V: seed 23 there made
+decisions that were not one level along the input, the extractor refused it, and both rows are
+listed as open in signoff/pending. The rows agree, sndr, sndr_stretch, logic_bench and the
+three flow rows have no bench yet (the model and the flow are not built).
+
+Time per run, from the same sign-off run with 8 runs at once:
+
+| bench | runs | time per run | what one run is |
+|---|---|---|---|
+| trip | 360 | 4.7 s mean, 6.4 s most | both trip points of one seed, about 12 clocked decisions |
+| decision | 1 | 6.2 s | both comparators, both signs, at slow |
+| gain | 3 | 12 s | input staircase over +/-0.5 V |
+| settle | 3 | 58 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 3.2 s | three AC loops with Tian's probe |
+| startup | 3 | 57 s | 10 us supply ramp with the clock running |
+| clkgen | 3 | 36 s | clock generator with its real loads, two cycles |
+| convert | 24 | 168 s | whole converter, one DC input, one conversion after power-up |
+
+The whole sign-off took 18.6 minutes (spec rows 13.5, faults 5.1); the build and the tests take
+under a minute more.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the tree,
+and then reruns the row that the fault must fail.
+
+| fault | slip | row | result in the sign-off run |
+|---|---|---|---|
+| code_left_out_of_reset | the code register is left out of the sequencer's reset | logic_reset | caught |
+| swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | convert_tt | missed, listed in signoff/pending |
+| swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_tt | caught |
+
+The swapped references move the hi trip to -125 mV and the lo trip to +125 mV. Between them the
+comparators give (dlo, dhi) = (0, 1), which the sequencer reads as digit 0, so the digits and the
+codes do not change.
 
 ## Commands
 
