@@ -24,7 +24,9 @@ case, and says where that test does not exist yet.
        phase 1 near vrefp, so both pairs of a comparator share one common mode and both tails
        see the same drain voltage.
      - The trip bench at slow with dvcm = -0.1 V, which also prints Vds - Vdsat of both tails
-       (rows trip_hi and trip_lo).
+       (rows trip_hi and trip_lo). In the full sign-off run on the schematic the least margins
+       over 40 seeds there were 136 mV (M5) and 103 mV (M6), and the trip points moved by under
+       1 mV over dvcm = -0.1 to +0.1 V.
    * - 2
      - With the reference pair fully steered, the trip point is where the input pair's imbalance
        over I5 equals I6/I5, so it scales with absolute temperature. Centred at 27 C it lands at
@@ -34,8 +36,10 @@ case, and says where that test does not exist yet.
      - W6/W5 is sized from trip sweeps at -40, 27 and 85 C with I6/I5 at most 0.85, and the
        ratio is given a temperature slope. The 60 mV is split as 25 mV for process and
        temperature, 5 mV for common mode and supply and 25 mV for 3 sigma of mismatch.
-     - ``make ratio-sweep`` with its recorded result in the comparator document, and rows
-       trip_hi and trip_lo at every corner.
+     - ``make ratio-sweep`` with its recorded result in the comparator document (nine points
+       within -13.7 and +8.5 mV, I6/I5 at most 0.70), and rows trip_hi and trip_lo at every
+       corner (23.5 and 26.9 mV at worst on the schematic, with one seed at tt refused and
+       listed in signoff/pending).
    * - 3
      - Four tail gates of 8 to 29 um2 lifted from vss to vtail on every lat edge take 0.14 to
        0.49 pC. Through about 10 kOhm with 5 pF of decoupling vtail droops 27 to 83 mV, and the
@@ -46,7 +50,10 @@ case, and says where that test does not exist yet.
        driven by lat at full swing. The bias block is placed in the trip, decision and startup
        netlists.
      - The trip and decision benches, built with the bias block, and the startup bench with
-       cmp_pair as load.
+       cmp_pair as load (1.49 us at every corner). The tail switches drop 16 mV (M15) and
+       13 mV (M16) at slow. The trip and decision benches drive lat and p1 through copies of the
+       clock generator's output drivers rather than the whole block, to stay within the time
+       budget.
    * - 4
      - At ss, 1.08 V, -40 C minimum-length devices have thresholds near 0.63 V (NMOS) and
        0.64 V (PMOS) at a 0.54 V signal, so a transmission gate is off from about 0.45 to
@@ -57,8 +64,9 @@ case, and says where that test does not exist yet.
      - Every switch that passes 0.29 to 0.79 V is sized from a DC conductance sweep at ss,
        1.08 V, -40 C, with longer channels where they lower the threshold, and their load is
        counted. Switches to vrefp are PMOS, those to vrefn and vtop NMOS.
-     - ``make switch-sweep`` with its recorded result in the switch document, and rows convert
-       and stability_diff at slow.
+     - ``make switch-sweep`` with its recorded result in the switch document (sampling time
+       constant 3.73 ns at slow, lowest switch pole in the amplify loop 62 MHz against
+       19.3 MHz), and rows convert (0 LSB at slow) and stability_diff (68.1 degrees at slow).
    * - 5
      - In phase 1 each OTA output carries only 0.2 to 0.3 pF against 1.5 pF in amplify. The
        common-mode loop's crossover rises 5 to 7 times, and a loop with 45 to 60 degrees in
@@ -66,7 +74,8 @@ case, and says where that test does not exist yet.
      - medium
      - The stability bench covers the reset configuration as well as hold and amplify, and
        prints the worst of the three.
-     - Rows stability_diff and stability_cm.
+     - Rows stability_diff and stability_cm, whose bench prints the worst of the hold,
+       amplify and reset configurations (68.1 and 76.5 degrees at worst, both at slow).
    * - 6
      - A samples vin, the OTA adds noise in hold, and B resamples the held output. The first
        stage alone is 189 to 205 uV at tt and the total 221 to 278 uV, so sndr_stretch is missed
@@ -86,7 +95,9 @@ case, and says where that test does not exist yet.
      - The trip bench takes at most 5 s a run (one decision per bisection step, bracket from
        the expected trip point). The model part of convert runs at tt only. The layout fault
        is aimed at decision. Every run and rerun is counted.
-     - CI wall time and each bench's time per run, recorded in the README.
+     - CI wall time and each bench's time per run, recorded in the README. The trip bench
+       takes 4.7 s a run on average (6.4 s at most) with 8 runs at once, and the whole
+       sign-off run 18.6 minutes.
    * - 8
      - Slow corner, cycle 2, d1 = +1. A routed sequencer that takes 6 ns from the falling clk
        to dp still shows large positive slack, because the flow has no port constraints, and

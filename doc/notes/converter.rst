@@ -42,3 +42,30 @@ Fix: the bench ramps every source up from zero over 1 us and starts the transien
 (uic), holds the sequencer in reset until 3.2 us, and converts from 3 to 13 us. The selects reach
 the mdac through 1 kOhm, the output resistance of the sequencer's drivers. The power-up also
 exercises the bias block's start-up in every convert run.
+
+Every sign-off convert run on one input
+---------------------------------------
+
+The convert bench gave plausible codes under ``python3 -m weytrip.convert``, but under
+``signoff run`` its eight runs at a corner would all have converted the same input.
+
+Cause: the deck set a default ``.param vin=0.12207``. signoff writes its own value of vin ahead
+of the deck, and the later definition wins, so every sign-off run used the default. The runner
+of ``make convert`` appends its value after the deck, which hid the fault. The comparator
+benches had the same fault with dvcm and cload.
+
+Fix: the benches set no default for a parameter that the configuration sweeps. The sign-off run
+now reads eight different codes at each corner, and the swapped-reference fault is shown to be
+missed (see signoff/pending).
+
+Sequencer at the edges of its windows
+-------------------------------------
+
+The co-simulated sequencer captured the digits at the falling clk edge
+and changed its selects 0.5 ns later, so the convert bench could not show a late capture or a
+late select.
+
+Fix: the bench delays the sequencer's clock by 1 ns and its outputs so that the selects reach
+half swing about 2 ns after clk falls, the limits that the sequencer's flow is to be held to.
+In the full sign-off run on the schematic the codes at tt, slow and fast stay within 1 LSB of
+the ideal codes.
