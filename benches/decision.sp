@@ -27,6 +27,11 @@ cwire_lat lat 0 10f
 cwire_p1 p1 0 10f
 cwire_p1b p1b 0 10f
 
+* marker with a corner 1 ns ahead of every lat rise, as in the trip bench, so that a resume
+* cannot step over the lat edge; it drives nothing
+vmark mark 0 pulse(0 {vdd} 522.8n 0.1n 0.1n 50n 1u)
+rmark mark 0 1meg
+
 .subckt clock_driver out in vdd vss wn=1u wp=2u
 xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
@@ -58,14 +63,11 @@ option noinit
 optran 0 0 0 20n 4u 0
 save v(inp) v(inn) v(lat) v(dhi) v(dlo) v(xdut.dhi_b) v(xdut.dlo_b)
 
-* one continuous run, stopped 116 ns after each rising lat edge
+* One continuous run, stopped 116 ns after each rising lat edge. Only the next stop is set, on
+* time ge, because a resume can drop a stop breakpoint that lies within 2.5 ps of a time point.
 let limit = 32
-let cycle = 0
-while cycle < limit
-  let pause = cycle*1e-6 + 640e-9
-  stop when time = $&pause
-  let cycle = cycle + 1
-end
+let pause = 640e-9
+stop when time ge $&pause
 
 * Each comparator's trip is bracketed to 0.94 mV as in the trip bench. The next two cycles
 * decide 5 mV above and 5 mV below its centre, and the delay is taken from lat to the output
@@ -161,6 +163,9 @@ while cycle < limit
   alter @vpos_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
   alter @vneg_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
   let cycle = cycle + 1
+  delete all
+  let pause = cycle*1e-6 + 640e-9
+  stop when time ge $&pause
   resume
 end
 

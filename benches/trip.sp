@@ -28,6 +28,13 @@ cwire_lat lat 0 10f
 cwire_p1 p1 0 10f
 cwire_p1b p1b 0 10f
 
+* After each resume ngspice drops a source corner that lies within 5e-5 of the maximum step
+* (2.5 ps) after an accepted point, so a 50 ns step can end just before latn falls and the next
+* step takes the whole lat edge. The marker's corner 1 ns ahead of every lat rise makes the
+* solver reach that edge in short steps. It drives nothing.
+vmark mark 0 pulse(0 {vdd} 522.8n 0.1n 0.1n 50n 1u)
+rmark mark 0 1meg
+
 .subckt clock_driver out in vdd vss wn=1u wp=2u
 xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
@@ -60,15 +67,12 @@ save v(inp) v(inn) v(lat) v(dhi) v(dlo)
 
 * One continuous run, stopped 116 ns after each rising lat edge, once p1 has reset the input
 * gates. The decision is read there and the next input is set while the inputs are equal, so
-* every cycle is one clocked decision.
+* every cycle is one clocked decision. Only the next stop is set, and it fires at or after its
+* time, because a stop on equal time is never met when the resume drops its breakpoint.
 let limit = 28
-let cycle = 0
-while cycle < limit
-  let pause = cycle*1e-6 + 640e-9
-  stop when time = $&pause
-  let cycle = cycle + 1
-end
 let ends = vector(limit)
+let pause = 640e-9
+stop when time ge $&pause
 
 * Each search starts at its expected trip and steps outward by 7.5 mV, doubling, until the
 * decision changes. Bisection then closes the bracket to 0.94 mV or less. The upper search
@@ -147,6 +151,9 @@ while cycle < limit
   alter @vpos_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
   alter @vneg_source[pulse] = [ 0 $&half 30n 1n 1n 570n 1u ]
   let cycle = cycle + 1
+  delete all
+  let pause = cycle*1e-6 + 640e-9
+  stop when time ge $&pause
   resume
 end
 

@@ -117,16 +117,16 @@ candidate       W5/L5 x ng   W6/L6 x ng   W3   worst      largest slope  slope  
                 (um)         (um)         (um) error (mV) I6/I5   ss     tt     ff
                                                                   (uV/K) (uV/K) (uV/K)
 =============== ============ ============ ==== ========== ======= ====== ====== ======
-first-cut tails 20/1 x4      13/2 x2      2    +17.77     0.612   +161   +182   +186
-L6 3            20/1 x4      14.6/3 x2    2    +18.71     0.594   +142   +171   +188
+first-cut tails 20/1 x4      13/2 x2      2    +17.77     0.612   +161   +183   +187
+L6 3            20/1 x4      14.6/3 x2    2    +18.71     0.594   +142   +167   +190
 L5 0.7          21/0.7 x4    13/2 x2      2    -27.78     0.596   +52    +89    +117
-L5 0.7 W6 15    21/0.7 x4    15/2 x2      2    +33.71     0.730   +7     +70    +118
+L5 0.7 W6 15    21/0.7 x4    15/2 x2      2    +33.71     0.730   +7     +70    +114
 L5 0.7 W6 13.8  21/0.7 x4    13.8/2 x2    2    -16.54     0.649   +41    +85    +119
-W3 1            21/0.7 x4    13.8/2 x2    1    -15.61     0.649   +37    +89    +115
-W3 4            21/0.7 x4    13.8/2 x2    4    -24.03     0.649   +7     +59    +110
-W3 4 W6 14.4    21/0.7 x4    14.4/2 x2    4    -15.60     0.689   -8     +59    +117
-W3 4 W6 14.7    21/0.7 x4    14.7/2 x2    4    +12.20     0.709   -15    +59    +113
-W3 4 W6 14.5    21/0.7 x4    14.5/2 x2    4    -13.73     0.696   -8     +59    +114
+W3 1            21/0.7 x4    13.8/2 x2    1    -15.61     0.649   +37    +93    +115
+W3 4            21/0.7 x4    13.8/2 x2    4    -24.03     0.649   +7     +59    +114
+W3 4 W6 14.4    21/0.7 x4    14.4/2 x2    4    -15.60     0.689   -8     +59    +118
+W3 4 W6 14.7    21/0.7 x4    14.7/2 x2    4    +12.20     0.709   -15    +59    +114
+W3 4 W6 14.5    21/0.7 x4    14.5/2 x2    4    -13.73     0.696   -8     +59    +110
 =============== ============ ============ ==== ========== ======= ====== ====== ======
 
 The last candidate is the one drawn. Its nine points:
@@ -138,15 +138,15 @@ process temp   I6/I5 hi trip  lo trip  error
 ss      -40    0.696 +132.05  -133.45  +8.45
 ss      27     0.576 +127.34  -128.75  +3.75
 ss      85     0.505 +131.06  -132.47  +7.47
-tt      -40    0.620 +119.81  -119.35  -5.65
+tt      -40    0.620 +119.82  -119.35  -5.65
 tt      27     0.518 +120.70  -120.23  -4.77
 tt      85     0.460 +127.19  -126.72  +2.19
 ff      -40    0.551 +111.27  -111.74  -13.73
-ff      27     0.468 +115.83  -116.30  -9.17
-ff      85     0.421 +125.93  -125.46  +0.93
+ff      27     0.468 +115.85  -116.31  -9.15
+ff      85     0.421 +125.04  -125.51  +0.51
 ======= ====== ===== ======== ======== ==========
 
-The sweep takes 2 min 28 s on three cores. Its worst error of 13.7 mV is within the 25 mV that
+The sweep takes 2 min 41 s on three cores. Its worst error of 13.7 mV is within the 25 mV that
 the budget gives process and temperature, and the mismatch runs below add the rest. I6/I5 stays
 under 0.85 for every candidate.
 
@@ -159,33 +159,34 @@ Results
 -------
 
 All figures come from the schematic, from ``signoff sim signoff/weytrip.toml BENCH --corner
-CORNER`` (trip with ``--samples 0 --at dvcm=-0.1,0,0.1`` for the nominal trips and
-``--samples 10`` for mismatch, seed as signoff draws it). Time per run is the ngspice run of one
-sample. Trip runs ran three at a time, decision runs one at a time.
+CORNER`` (trip with ``--samples 0 --at dvcm=-0.1,0,0.1`` for the nominal trips and ``--samples 10``
+for mismatch, seed as signoff draws it, and ``--samples 40 --seed 1`` at tt). Time per run is the
+ngspice run of one sample. Trip runs ran three at a time, decision runs one at a time.
 
 ========================================== ============ ============ ============
 figure                                     tt           slow         fast
 ========================================== ============ ============ ============
-hi trip, no mismatch (mV)                  +120.70      +132.05      +125.93
-lo trip, no mismatch (mV)                  -120.23      -133.45      -125.46
-change of either trip over dvcm +/-0.1 V   0.00         0.93         0.93
-trip_hi, abs(mean) + 3 sigma, 10 samples   not run      24.7         20.1
-trip_lo, abs(mean) + 3 sigma, 10 samples   not run      25.4         15.4
-sigma of hi, lo over 10 samples (mV)       not run      6.4, 6.0     6.1, 4.9
+hi trip, no mismatch (mV)                  +120.70      +132.05      +125.04
+lo trip, no mismatch (mV)                  -120.23      -133.45      -125.51
+change of either trip over dvcm +/-0.1 V   0.00         0.93         0.00
+trip_hi, abs(mean) + 3 sigma (mV)          16.5         24.7         20.1
+trip_lo, abs(mean) + 3 sigma (mV)          18.7         25.4         15.4
+sigma of hi, lo (mV)                       4.1, 5.1     6.4, 6.0     6.2, 4.9
 M5 Vds - Vdsat, no mismatch (mV)           218          164          282
 M6 Vds - Vdsat, no mismatch (mV)           215          124          309
-least M5, M6 Vds - Vdsat, 10 samples (mV)  not run      136, 104     260, 286
-trip run time, mean (max) (s)              4.7 (4.7)    5.3 (6.7)    5.8 (7.5)
+least M5, M6 Vds - Vdsat, mismatch (mV)    179, 181     136, 104     260, 286
+trip run time, mean (max) (s)              5.2 (7.1)    5.2 (6.4)    5.0 (6.6)
 decision.delay_ns (ns)                     1.68         2.16         1.47
 decision run time (s)                      6.5          6.3          6.0
 ========================================== ============ ============ ============
 
 The 3 sigma rows give the worst of dvcm = -0.1, 0 and +0.1, as the rows trip_hi and trip_lo are
-judged, and their limit is 60 mV. The trip run times at slow and fast are over the 30 mismatch
-runs, and at tt over the three runs without mismatch. The machine was shared with other jobs,
-and a slow run of 10 decisions alone on it took 3.9 s. Each search takes 5 decisions when its
-trip lies within 7.5 mV of where it starts, and 7 or 9 otherwise, so a trip run makes 10 to 14
-decisions (11.6 on average at slow).
+judged, and their limit is 60 mV. Mismatch at tt covers 40 samples, and at slow and fast 10. The
+trip run times are over the mismatch runs (120 at tt, 30 at slow and fast), with three runs at a
+time on the shared machine. The three runs without mismatch took 4.7, 4.2 and 4.8 s on average at
+tt, slow and fast, and a slow run of 10 decisions alone on the machine took 3.9 s. Each search
+takes 5 decisions when its trip lies within 7.5 mV of where it starts, and 7 or 9 otherwise, so a
+trip run makes 10 to 14 decisions (11.6 on average at slow).
 
 The decision row is held at slow only.
 
@@ -201,7 +202,7 @@ ff      1.08     85       +120.45  -120.92
 ss      1.32     -40      +130.13  -130.59
 ======= ======== ======== ======== ========
 
-Not run yet: the full 40 samples (CI runs them), mismatch at tt, the sf and fs corners, passives
+Not run yet: the full 40 samples at slow and fast (CI runs them), the sf and fs corners, passives
 at the opposite corner to the transistors (C1 and C2 against the input pair's gate capacitance
 set the coupling ratio), and the extracted layout, which is not drawn.
 
@@ -217,11 +218,14 @@ through 500 ohm with 1 ns edges. They are equal in phase 1 and step to the test 
 phase 2, and return when p1 rises. vrefp and vrefn come straight from the bench sources (see the
 design notes), and ibias has 1 pF of pin load.
 
-A bench is one continuous transient at 1 MHz. It stops 116 ns after each rising lat edge, reads
-the decision, and sets the next input while the inputs are equal, so each bisection step is one
-clocked decision after a reset. The operating point is taken with clk high and the gates reset.
-It uses ngspice's transient solution (4 us in 20 ns steps), because Newton and gmin stepping fail
-on the decided latch in about half of the mismatch samples.
+A bench is one continuous transient at 1 MHz. It stops 116 ns after each rising lat edge, reads the
+decision, and sets the next input while the inputs are equal, so each bisection step is one clocked
+decision after a reset. In the trip bench the stop fires at or after its time, and a marker source
+with a corner 1 ns ahead of every rising lat edge brings the solver to that edge in short steps.
+Both guard against breakpoints that ngspice drops after a resume (see the design notes). The
+operating point is taken with clk high and the gates reset. It uses ngspice's transient solution
+(4 us in 20 ns steps), because Newton and gmin stepping fail on the decided latch in about half of
+the mismatch samples.
 
 The trip bench searches each comparator in turn. A search starts at its expected trip (+125 mV
 for hi, the negated hi trip for lo) and steps outward by 7.5 mV, doubling, until the decision

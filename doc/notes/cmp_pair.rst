@@ -77,7 +77,7 @@ and the first-cut ratio I6/I5 fell by only 16% from -40 to 85 C.
 
 Fix: M5 is shortened to 0.7u (21u wide), which lets I5 rise against the 1u vtail diode with
 temperature, the reference pair is widened to 4u, and M6 to 14.5u to recentre. The slope is now
--8 to +114 uV/K and the nine process and temperature points lie within -13.7 and +8.5 mV
+-8 to +110 uV/K and the nine process and temperature points lie within -13.7 and +8.5 mV
 (``make ratio-sweep``).
 
 Tail switch drop above its target
@@ -105,3 +105,41 @@ sample 1) stopped in the same way in its eleventh decision.
 Fix: both benches drive refp and refn straight from the bench sources. The comparators draw
 only gate charge from them, so the trips do not depend on it, and both samples then ran to
 their end with 12 decisions.
+
+Trip runs lost to breakpoints dropped on resume
+-----------------------------------------------
+
+Two mismatch runs of the trip bench at tt gave no trip. In one (dvcm = +0.1, seed 23) the trip
+extractor found the lower comparator's decisions changing three times along the input. Its tenth
+decision was read at -114.62 mV although the bench had set -117.97 mV, and every other decision
+fitted one trip between -117.03 and -116.09 mV. In the other (dvcm = -0.1, seed 10035 of
+``--seed 1``) the lower search read the same decision at every input out to the full scale.
+
+Cause: each ``resume`` sets ngspice's least breakpoint spacing to 5e-5 of the maximum step, which
+is 2.5 ps for the bench's 50 ns, and a breakpoint that lies that close after an accepted time
+point is dropped. In the first run a 50 ns step ended 0.44 ps before latn began to fall, so the
+next step took the whole lat edge in 0.3 ns. The kick of the tails on inp and inn was averaged
+over that step, and the input read at the lat edge was 3.4 mV off. In the second run a step
+ended 1.5 ps before the 640 ns stop, so ``stop when time =`` never fired. The transient ran to its
+end with that cycle's input, and the search read its last point at every later step. A probe
+deck outside the project's benches, one pulse into an RC stopped and resumed once, drops an edge
+or a stop that lies 0.05 to 2.4 ps after a 50 ns step, and none at 2.6 ps or without the resume.
+``.option minbreak`` does not change this.
+
+The comparator carries no decision from one cycle to the next that the bench could resolve. A
+copy of the seed 23 run (tt, dvcm = +0.1) was given a fixed list of inputs in place of the
+search. It decided -116.3 mV high and -116.6 and -116.9 mV low, each once after a forced high
+decision at -100 mV and once after a forced low one at -130 mV. Before lat rose, the gate
+difference of the lower comparator differed by 8.4 uV between the two histories (about 10 uV at
+the input), sin by 20 uV, and sref and vtail by less than 10 uV.
+
+Fix: the trip bench sets only its next stop, on ``time ge``, so a dropped stop fires one step
+late while the decision is still held. A marker source with a corner 1 ns ahead of every lat
+rise brings the solver to that edge in short steps, and where the marker's own corner is dropped
+the step is still cut at the edge. Both runs, rerun from their decks with the fixed bench, now
+give trips (seed 23 at +131.01 and -116.49 mV, seed 10035 at +120.69 and -129.61 mV), and all
+120 runs of ``signoff sim signoff/weytrip.toml trip --corner tt --samples 40 --seed 1`` give a
+value. The nominal trips at fast and three points of the ratio sweep moved by one bracket (0.94
+mV or less) with the new bench, since one of their bisection steps fell close enough to the trip
+to be decided either way. These figures come from the schematic. The decision bench stops and
+resumes in the same way.
