@@ -3,9 +3,7 @@
 at each process corner, from the trip bench with those devices of the netlist resized."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -74,19 +72,9 @@ def simulate(folder, process, temp, cells, body, minutes=5):
     vdd, _ = ngspice.corner(process)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trip.raw").unlink(missing_ok=True)
-    lines = body.split("\n")
-    text = "\n".join([lines[0], ngspice.header(process, vdd, temp), *(f'.include "{path}"' for path in cells),
-                      *[line for line in lines[1:] if line.strip().lower() != ".end"], ".param dvcm=0", ".end", ""])
-    (folder / "run.sp").write_text(text)
-    ngspice.spiceinit(folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=60 * minutes)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or ngspice.ERRORS.search(log):
-        raise ngspice.SimulationError(f"ngspice failed in {folder}, see run.log")
-    return log
+    deck = folder / "deck.sp"
+    deck.write_text(body)
+    return ngspice.run(deck, folder, process, vdd, temp, cells, params={"dvcm": 0}, minutes=minutes)
 
 
 def run_case(folder, name, sizes, process, temp, netlist):

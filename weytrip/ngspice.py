@@ -53,7 +53,8 @@ def spiceinit(folder):
 
 
 def netlists(names):
-    paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in names]
+    """Netlist files of the named cells under build/netlist; a path is taken as it is."""
+    paths = [name if isinstance(name, Path) else ROOT / "build" / "netlist" / f"{name}.spice" for name in names]
     if missing := [path for path in paths if not path.is_file()]:
         raise SimulationError(f"no netlist {missing[0]}; run make first")
     return paths
