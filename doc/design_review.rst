@@ -38,8 +38,7 @@ case, and says where that test does not exist yet.
        temperature, 5 mV for common mode and supply and 25 mV for 3 sigma of mismatch.
      - ``make ratio-sweep`` with its recorded result in the comparator document (nine points
        within -13.7 and +8.5 mV, I6/I5 at most 0.70), and rows trip_hi and trip_lo at every
-       corner (23.5 and 26.9 mV at worst on the schematic, with one seed at tt refused and
-       listed in signoff/pending).
+       corner (23.5 and 26.9 mV at worst on the schematic, both at slow).
    * - 3
      - Four tail gates of 8 to 29 um2 lifted from vss to vtail on every lat edge take 0.14 to
        0.49 pC. Through about 10 kOhm with 5 pF of decoupling vtail droops 27 to 83 mV, and the
@@ -96,8 +95,8 @@ case, and says where that test does not exist yet.
        the expected trip point). The model part of convert runs at tt only. The layout fault
        is aimed at decision. Every run and rerun is counted.
      - CI wall time and each bench's time per run, recorded in the README. The trip bench
-       takes 4.7 s a run on average (6.4 s at most) with 8 runs at once, and the whole
-       sign-off run 18.6 minutes.
+       takes 5.2 s a run on average with 8 runs at once (3.9 s alone), the convert bench
+       186 s, and the whole of .ci/run 26.7 minutes.
    * - 8
      - Slow corner, cycle 2, d1 = +1. A routed sequencer that takes 6 ns from the falling clk
        to dp still shows large positive slack, because the flow has no port constraints, and

@@ -37,16 +37,17 @@ make where they are missing). `make check` builds everything from source, runs t
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one full
-`signoff run signoff/weytrip.toml` on this tree, run on 2026-12-25 with 8 cores; the numbers are
-those of its report, build/signoff/weytrip/report.json. No figure comes from an extracted layout
+Every figure below comes from the schematic (no block is drawn yet) and from one run of
+`bash .ci/run` on a clean clone of this tree with an empty HOME, on 2026-12-25 with 8 cores. The
+numbers are those of its `signoff run signoff/weytrip.toml` report,
+build/signoff/weytrip/report.json, which ended SIGNOFF OPEN. No figure comes from an extracted layout
 or from the model, which do not exist yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.2 | 23.5 | 17.1 |
-| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.8 | 26.9 | 15.8 |
+| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.3 | 23.5 | 17.2 |
+| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.7 | 26.9 | 16.0 |
 | decision | lat to output, 5 mV beyond the trip, 20 fF (ns) | 3 | | 2.16 | |
 | gain | least OTA DC gain over +/-0.5 V (dB) | 60 | 66.4 | 67.4 | 67.4 |
 | settle | residue error 400 ns into amplify, full-scale step (mV) | 1 | 0.0006 | 0.0002 | 0.0058 |
@@ -58,26 +59,28 @@ or from the model, which do not exist yet. Corners are tt (1.2 V, 27 C), slow (s
 | power, power_stretch | analog blocks and clock generator at 100 kS/s (uW) | 240, 120 (tt) | 54.7 | 48.5 | 62.1 |
 | logic_reset | unknown outputs after reset in Icarus | 0 | 0 | | |
 
-The trip rows' tt figures are over 39 of the 40 seeds at dvcm = +0.1 V: seed 23 there made
-decisions that were not one level along the input, the extractor refused it, and both rows are
-listed as open in signoff/pending. The rows agree, sndr, sndr_stretch, logic_bench and the
-three flow rows have no bench yet (the model and the flow are not built).
+The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. The rows agree,
+sndr, sndr_stretch, logic_bench and the three flow rows have no bench yet (the model and the
+flow are not built), and they stand in signoff/pending.
 
-Time per run, from the same sign-off run with 8 runs at once:
+Time per run, from the same sign-off run with 8 runs at once. The trip bench's budget is 5 s a
+run and the convert bench's 3 minutes, and both are exceeded on average under this load; a trip
+run alone on the machine takes 3.9 s (`make trip CORNER=ss VDD=1.08 TEMP=-40`), and a convert
+run 154 to 176 s with two at once (`make convert`).
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 4.7 s mean, 6.4 s most | both trip points of one seed, about 12 clocked decisions |
+| trip | 360 | 5.2 s mean, 7.6 s most (5.0 s mean at tt) | both trip points of one seed, about 12 clocked decisions |
 | decision | 1 | 6.2 s | both comparators, both signs, at slow |
 | gain | 3 | 12 s | input staircase over +/-0.5 V |
-| settle | 3 | 58 s | power-up, four cycles, 5 us amplify phase |
+| settle | 3 | 60 s | power-up, four cycles, 5 us amplify phase |
 | stability | 3 | 3.2 s | three AC loops with Tian's probe |
-| startup | 3 | 57 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 36 s | clock generator with its real loads, two cycles |
-| convert | 24 | 168 s | whole converter, one DC input, one conversion after power-up |
+| startup | 3 | 56 s | 10 us supply ramp with the clock running |
+| clkgen | 3 | 34 s | clock generator with its real loads, two cycles |
+| convert | 24 | 186 s mean, 200 s most | whole converter, one DC input, one conversion after power-up |
 
-The whole sign-off took 18.6 minutes (spec rows 13.5, faults 5.1); the build and the tests take
-under a minute more.
+The whole of .ci/run took 26.7 minutes: the rows 14.8, the three planted faults 11.8, and the
+build and the tests under a minute.
 
 ## Planted faults
 
@@ -115,7 +118,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff help`). It judges what the project builds and builds nothing itself. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
 listed in signoff/pending with its reason. The locked limits are in signoff/weytrip.limits.toml,
-an exact copy of the specification's lock.
+an exact copy of the specification's lock. This tree is not signed off: its run ends SIGNOFF
+OPEN, because the model, the sequencer's flow and the comparator layout are not built yet and one
+planted fault is missed, all listed in signoff/pending.
 
 The other tools come from the design machine: ngspice 45 with the kit's OSDI models, xschem,
 Verilator 5, Icarus Verilog, and the IHP SG13G2 PDK under PDK_ROOT.
