@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the
-requirements and the plan. Each finding below was worked by hand on a concrete case, and the plan
-was changed before any circuit was drawn. The last column names the test or run that covers each
-case, and says where that test does not exist yet.
+Each finding below is a fault of the plan shown on a concrete case worked by hand from the
+specification and the plan alone, before any circuit was drawn, and the plan carries its fix.
+Rows 1 to 7 come from the first pass over the plan and row 8 from a second. The last column
+names the test or run that covers each case, with its result on the schematic where it has run,
+and says where that test does not exist yet.
 
 .. list-table::
    :header-rows: 1
