@@ -96,8 +96,8 @@ and says where that test does not exist yet.
        the expected trip point). The model part of convert runs at tt only. The layout fault
        is aimed at decision. Every run and rerun is counted.
      - CI wall time and each bench's time per run, recorded in the README. The trip bench
-       takes 5.2 s a run on average with 8 runs at once (3.9 s alone), the convert bench
-       186 s, and the whole of .ci/run 26.7 minutes.
+       takes 4.9 s a run on average with 8 runs at once (3.9 s alone), the convert bench
+       182 s, and the whole of .ci/run 25.9 minutes.
    * - 8
      - Slow corner, cycle 2, d1 = +1. A routed sequencer that takes 6 ns from the falling clk
        to dp still shows large positive slack, because the flow has no port constraints, and

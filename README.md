@@ -38,7 +38,8 @@ make where they are missing). `make check` builds everything from source, runs t
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and from one run of
-`bash .ci/run` on a clean clone of this tree with an empty HOME, on 2026-12-25 with 8 cores. The
+`bash .ci/run` on a clean clone of this tree (commit a640ab4) with an empty HOME, on 2026-12-25
+with 8 cores. The
 numbers are those of its `signoff run signoff/weytrip.toml` report,
 build/signoff/weytrip/report.json, which ended SIGNOFF OPEN. No figure comes from an extracted layout
 or from the model, which do not exist yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
@@ -64,22 +65,23 @@ sndr, sndr_stretch, logic_bench and the three flow rows have no bench yet (the m
 flow are not built), and they stand in signoff/pending.
 
 Time per run, from the same sign-off run with 8 runs at once. The trip bench's budget is 5 s a
-run and the convert bench's 3 minutes, and both are exceeded on average under this load; a trip
-run alone on the machine takes 3.9 s (`make trip CORNER=ss VDD=1.08 TEMP=-40`), and a convert
+run and the convert bench's 3 minutes. The trip bench keeps to it on average but not in every
+run, and the convert bench exceeds it on average under this load. A trip run alone on the
+machine takes 3.9 s (`make trip CORNER=ss VDD=1.08 TEMP=-40`), and a convert
 run 154 to 176 s with two at once (`make convert`).
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 5.2 s mean, 7.6 s most (5.0 s mean at tt) | both trip points of one seed, about 12 clocked decisions |
-| decision | 1 | 6.2 s | both comparators, both signs, at slow |
+| trip | 360 | 4.9 s mean, 6.8 s most (4.9 s mean at tt) | both trip points of one seed, about 12 clocked decisions |
+| decision | 1 | 6.6 s | both comparators, both signs, at slow |
 | gain | 3 | 12 s | input staircase over +/-0.5 V |
-| settle | 3 | 60 s | power-up, four cycles, 5 us amplify phase |
-| stability | 3 | 3.2 s | three AC loops with Tian's probe |
+| settle | 3 | 57 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 3.1 s | three AC loops with Tian's probe |
 | startup | 3 | 56 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 34 s | clock generator with its real loads, two cycles |
-| convert | 24 | 186 s mean, 200 s most | whole converter, one DC input, one conversion after power-up |
+| clkgen | 3 | 39 s | clock generator with its real loads, two cycles |
+| convert | 24 | 182 s mean, 207 s most | whole converter, one DC input, one conversion after power-up |
 
-The whole of .ci/run took 26.7 minutes: the rows 14.8, the three planted faults 11.8, and the
+The whole of .ci/run took 25.9 minutes: the rows 14.3, the three planted faults 11.5, and the
 build and the tests under a minute.
 
 ## Planted faults
