@@ -322,14 +322,6 @@ C {lab_pin.sym} 1820 1730 0 0 {name=l_m24_lo_d lab=gn_lo}
 C {lab_pin.sym} 1780 1700 0 0 {name=l_m24_lo_g lab=p1db}
 C {lab_pin.sym} 1820 1670 0 0 {name=l_m24_lo_s lab=refp}
 C {lab_pin.sym} 1820 1700 0 0 {name=l_m24_lo_b lab=vdda}
-C {capa.sym} 2200 -600 0 0 {name=C_lat m=1 value=4f device="ceramic capacitor"}
-T {estimated wire load, lat reaches 16 gates} 2250 -660 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -630 0 0 {name=l_clat_p lab=lat}
-C {lab_pin.sym} 2200 -570 0 0 {name=l_clat_m lab=vss}
-C {capa.sym} 2200 -300 0 0 {name=C_vtail m=1 value=2f device="ceramic capacitor"}
-T {estimated wire load of vtail} 2250 -360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -330 0 0 {name=l_cvtail_p lab=vtail}
-C {lab_pin.sym} 2200 -270 0 0 {name=l_cvtail_m lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=M31 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {lat inverter, slow 0.3u/2u pull-down: latd rises late, so A and B are held at vdda while the tails start} 2650 -660 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -630 0 0 {name=l_m31_d lab=latm}
