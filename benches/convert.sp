@@ -33,10 +33,10 @@ aclock [clk] [clk_d] clock_tree
 .model clock_tree adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n
 ainputs [rst_n dhi dlo] [rst_d dhi_d dlo_d] to_logic
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n
-asequencer [clk_d rst_d dhi_d dlo_d] [amp_a_d in_a_d hold_d dp_d dn_d valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] null sequencer
+asequencer [clk_d rst_d dhi_d dlo_d] [amp_a_d in_a_d hold_d dp_d dn_d valid_d flag_d c8 c7 c6 c5 c4 c3 c2 c1 c0] null sequencer
 .model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so" delay=0.75n
 aselects [amp_a_d in_a_d hold_d dp_d dn_d] [amp_a_out in_a_out hold_out dp_out dn_out] to_analog
-acode [valid_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [valid b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
+acode [valid_d flag_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [valid flag b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
 * an unknown output at the operating point would sit at half the supply on every select
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
 
@@ -49,13 +49,15 @@ rdn dn_out dn 1k
 
 bcode code 0 v=(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6)+128*v(b7)+256*v(b8))/{vdd}
 
-.save v(code) v(valid) i(vdda) v(dhi) v(dlo) v(xdut.outp) v(xdut.outn)
+.save v(code) v(valid) v(flag) i(vdda) v(dhi) v(dlo) v(xdut.outp) v(xdut.outn)
 .tran 2n 12.7u uic
 
 * the conversion runs from 3 to 13 us and its code is out at 12.5 us
 .meas tran code_read find v(code) at=12.65u
 .meas tran code_ideal param='floor(256*(vin/0.5+1))'
 .meas tran code_error_lsb param='abs(code_read-code_ideal)'
+.meas tran flag_read find v(flag) at=12.65u
+.meas tran digit_error param='flag_read > 0.5*vdd'
 .meas tran supply_current avg i(vdda) from=2.7u to=12.7u
 .meas tran power_uw param='-supply_current*vdd*1e6'
 .end

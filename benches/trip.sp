@@ -62,8 +62,6 @@ optran 0 0 0 20n 4u 0
 set appendwrite
 save v(inp) v(inn) v(lat) v(dhi) v(dlo)
 + v(xdut.tin_hi) v(xdut.tref_hi) v(xdut.tin_lo) v(xdut.tref_lo)
-+ @n.xdut.xm5_hi.nsg13_lv_nmos[vdss] @n.xdut.xm6_hi.nsg13_lv_nmos[vdss]
-+ @n.xdut.xm5_lo.nsg13_lv_nmos[vdss] @n.xdut.xm6_lo.nsg13_lv_nmos[vdss]
 
 * One continuous run, stopped 116 ns after each rising lat edge, once p1 has reset the input
 * gates. The decision is read there and the next input is set while the inputs are equal, so
@@ -158,28 +156,26 @@ while cycle < limit
 end
 
 * tail headroom 1 ns after lat rises in the last decision of each search
+* Only the drain voltages are read, because the extracted netlist renumbers the devices and an
+* operating-point probe such as vdss cannot find them there.
 let level = v(lat)[0]/2
 let start = hi_cycle*1e-6
 meas tran edge when v(lat)=$&level rise=1 from=$&start
 let probe = edge + 1e-9
-let margin5 = v(xdut.tin_hi) - @n.xdut.xm5_hi.nsg13_lv_nmos[vdss]
-let margin6 = v(xdut.tref_hi) - @n.xdut.xm6_hi.nsg13_lv_nmos[vdss]
-meas tran tail5 find margin5 at=$&probe
-meas tran tail6 find margin6 at=$&probe
-let hi_tail5_margin_mv = 1e3*tail5
-let hi_tail6_margin_mv = 1e3*tail6
-print hi_tail5_margin_mv hi_tail6_margin_mv
+meas tran tail5 find v(xdut.tin_hi) at=$&probe
+meas tran tail6 find v(xdut.tref_hi) at=$&probe
+let hi_tail5_vds_mv = 1e3*tail5
+let hi_tail6_vds_mv = 1e3*tail6
+print hi_tail5_vds_mv hi_tail6_vds_mv
 
 let start = lo_cycle*1e-6
 meas tran edge when v(lat)=$&level rise=1 from=$&start
 let probe = edge + 1e-9
-let margin5 = v(xdut.tin_lo) - @n.xdut.xm5_lo.nsg13_lv_nmos[vdss]
-let margin6 = v(xdut.tref_lo) - @n.xdut.xm6_lo.nsg13_lv_nmos[vdss]
-meas tran tail5 find margin5 at=$&probe
-meas tran tail6 find margin6 at=$&probe
-let lo_tail5_margin_mv = 1e3*tail5
-let lo_tail6_margin_mv = 1e3*tail6
-print lo_tail5_margin_mv lo_tail6_margin_mv
+meas tran tail5 find v(xdut.tin_lo) at=$&probe
+meas tran tail6 find v(xdut.tref_lo) at=$&probe
+let lo_tail5_vds_mv = 1e3*tail5
+let lo_tail6_vds_mv = 1e3*tail6
+print lo_tail5_vds_mv lo_tail6_vds_mv
 
 * one plot a decision, as the trip extractor reads them
 let count = lo_cycle + 1

@@ -9,7 +9,8 @@ module sequencer (
     output logic       dp,
     output logic       dn,
     output logic [8:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       digit_error
 );
 
   localparam logic [3:0] LAST = 4'd10;
@@ -17,13 +18,17 @@ module sequencer (
   // cycle whose amplify phase starts at this falling edge
   logic [3:0] cycle, next;
   logic signed [10:0] sum, total;
-  logic plus, minus;
+  logic plus, minus, illegal, seen;
 
   assign next  = (cycle == LAST) ? 4'd1 : cycle + 4'd1;
 
   // (dlo, dhi) = (1, 1) is +1, (0, 0) is -1, the rest 0
   assign plus  = dhi & dlo;
   assign minus = ~dhi & ~dlo;
+
+  // (0, 1) needs the hi comparator below the lo one, which only a fault gives; it counts as 0
+  // and is flagged with the code for production test
+  assign illegal = dhi & ~dlo;
 
   // digit d(next - 1) carries weight 2^(10 - next)
   always_comb begin
@@ -45,6 +50,8 @@ module sequencer (
       dn    <= 1'b0;
       code  <= '0;
       valid <= 1'b0;
+      seen  <= 1'b0;
+      digit_error <= 1'b0;
     end else begin
       cycle <= next;
       sum   <= (next == 4'd1) ? '0 : total;
@@ -54,7 +61,11 @@ module sequencer (
       dp    <= (next >= 4'd2) && (next < LAST) && plus;
       dn    <= (next >= 4'd2) && (next < LAST) && minus;
       valid <= (next == LAST);
-      if (next == LAST) code <= result(total);
+      seen  <= (next != 4'd1) && (seen || illegal);
+      if (next == LAST) begin
+        code <= result(total);
+        digit_error <= seen || illegal;
+      end
     end
   end
 

@@ -2,10 +2,10 @@
 // Its node lists map to the vector bits most significant first.
 module sequencer_cosim (
     input  logic [3:0]  pins_in,
-    output logic [14:0] pins_out
+    output logic [15:0] pins_out
 );
 
-  logic amp_a, in_a, hold, dp, dn, valid;
+  logic amp_a, in_a, hold, dp, dn, valid, digit_error;
   logic [8:0] code;
 
   sequencer core (
@@ -19,9 +19,10 @@ module sequencer_cosim (
       .dp   (dp),
       .dn   (dn),
       .code (code),
-      .valid(valid)
+      .valid(valid),
+      .digit_error(digit_error)
   );
 
-  assign pins_out = {amp_a, in_a, hold, dp, dn, valid, code};
+  assign pins_out = {amp_a, in_a, hold, dp, dn, valid, digit_error, code};
 
 endmodule

@@ -3,7 +3,7 @@
 module reset_test;
 
   logic clk = 1'b1, rst_n = 1'b0, dhi = 1'bx, dlo = 1'bx;
-  logic amp_a, in_a, hold, dp, dn, valid;
+  logic amp_a, in_a, hold, dp, dn, valid, digit_error;
   logic [8:0] code;
   integer unknowns = 0, cycle;
 
@@ -16,7 +16,7 @@ module reset_test;
     repeat (2) @(posedge clk);
     #100;
     for (cycle = 0; cycle < 3; cycle++) begin
-      if ($isunknown({amp_a, in_a, hold, dp, dn, valid, code})) unknowns++;
+      if ($isunknown({amp_a, in_a, hold, dp, dn, valid, digit_error, code})) unknowns++;
       @(posedge clk);
       #100;
     end
@@ -26,7 +26,7 @@ module reset_test;
     for (cycle = 0; cycle < 24; cycle++) begin
       @(posedge clk);
       #100;
-      if ($isunknown({amp_a, in_a, hold, dp, dn, valid, code})) unknowns++;
+      if ($isunknown({amp_a, in_a, hold, dp, dn, valid, digit_error, code})) unknowns++;
     end
     $display("reset_unknowns = %0d", unknowns);
     $finish;
