@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 
 BLOCKS := cmp_pair ota mdac clkgen bias
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
-CONFIG := signoff/weytrip.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNER ?= tt
 VDD ?=
@@ -13,7 +13,7 @@ AT := $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: all netlists setup check test signoff trip convert sndr clean
 
-all: netlists build/sequencer/sequencer.so
+all: netlists build/sequencer/sequencer.so build/layout/cmp_pair.gds
 
 netlists: $(NETLISTS)
 
@@ -42,10 +42,11 @@ convert: netlists build/sequencer/sequencer.so
 sndr:
 	@echo "sndr: the real-number model is not built yet, so there is no SNDR to print"; exit 1
 
+# every configuration runs, and the first that fails fails the target
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: all test signoff
+check: all test rules signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -26,7 +26,7 @@ def measured(log, name):
 
 def convert(volts, process, vdd, temp, folder):
     log = ngspice.run(ngspice.ROOT / "benches" / "convert.sp", folder, process, vdd, temp, CELLS, params={"vin": volts})
-    return round(measured(log, "code_read")), measured(log, "power_uw")
+    return round(measured(log, "code_read")), measured(log, "power_uw"), round(measured(log, "digit_error"))
 
 
 def main(argv=None):
@@ -49,13 +49,14 @@ def main(argv=None):
     except ngspice.SimulationError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
-    print(f"{'input V':>10}{'code':>7}{'ideal':>7}{'error LSB':>11}{'power uW':>10}")
+    print(f"{'input V':>10}{'code':>7}{'ideal':>7}{'error LSB':>11}{'power uW':>10}{'digit error':>13}")
     worst = 0
-    for volts, (code, power) in zip(INPUTS, results):
+    for volts, (code, power, flag) in zip(INPUTS, results):
         error = code - ideal_code(volts)
         worst = max(worst, abs(error))
-        print(f"{volts:>+10.5f}{code:>7d}{ideal_code(volts):>7d}{error:>+11d}{power:>10.1f}")
+        print(f"{volts:>+10.5f}{code:>7d}{ideal_code(volts):>7d}{error:>+11d}{power:>10.1f}{flag:>13d}")
     print(f"code_error_lsb = {worst}")
+    print(f"digit_error = {sum(flag for _, _, flag in results)}")
     return 0
 
 
