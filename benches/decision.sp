@@ -56,11 +56,12 @@ cload_dlo_b xdut.dlo_b 0 {cload}
 .control
 option noinit
 
-* The operating point goes straight to ngspice's transient solution, 4 us in 20 ns steps, which
+* The operating point goes straight to ngspice's transient solution, 4 us in 10 ns steps, which
 * leaves the bias settled to 1 uV. Newton, gmin and source stepping fail in about half of the
 * mismatch samples at ss, because the decided latch leaves its internal nodes without current,
-* and their failed attempts cost 1 s. Steps of 100 ns stalled on one tail sizing.
-optran 0 0 0 20n 4u 0
+* and their failed attempts cost 1 s. Steps of 100 ns stalled on one tail sizing, and steps of
+* 20 ns stopped at ibias with the drawn layout, and on the schematic without its wire loads.
+optran 0 0 0 10n 4u 0
 save v(inp) v(inn) v(lat) v(dhi) v(dlo) v(xdut.dhi_b) v(xdut.dlo_b)
 
 * One continuous run, stopped 116 ns after each rising lat edge. Only the next stop is set, on
