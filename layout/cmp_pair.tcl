@@ -121,6 +121,16 @@ proc gate {name {y ""}} {
     }
 }
 
+# gate contact led aside in Metal1 to a via clear of the device's own drain and source lines
+proc side {name x} {
+    global term
+    set gx $term($name,gx)
+    set y $term($name,gy)
+    rect m1 [expr {min($x, $gx) - 0.15}] [expr {$y - 0.1}] [expr {max($x, $gx) + 0.15}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cut via1 $x $y
+}
+
 # tie strip up to metal4
 proc stack {x y} {
     cut via1 $x $y
@@ -155,6 +165,9 @@ proc pin {name layer x y {port 0}} {
 }
 
 # one comparator, drawn as hi and placed again mirrored as lo
+# every wire of outa, b and dhi_b mirrors one of outb, a and dhi about x=12, and where a pair
+# cannot mirror, both members get the same length, crossings and shields, because the trip
+# follows even a small difference in coupling to latd or the tail nodes
 
 load cmp_half
 set edit cmp_half
@@ -180,18 +193,21 @@ set capacitor [instance list celldef gen_cap]
 select cell gen_cap
 delete
 
-# pair row, both pairs ABBA about x=12 with a dummy at each end
-# M1 and M2 are drawn as two w=4 pieces each and M3 and M4 as two w=2 pieces each, which LVS merges
-foreach {name key x} {
-    dummy_l ref 3   m3_l ref 5   m1_l pair 7   m2_l pair 9   m4_l ref 11
-    m4_r ref 13     m2_r pair 15 m1_r pair 17  m3_r ref 19   dummy_r ref 21
-} { put $name $key $x 25.6 }
+# pair row, both pairs ABBA about x=12 with dummies at the ends and on the axis
+# M1 and M2 are drawn as two w=4 pieces each and M3 and M4 as two w=2 pieces each, which LVS merges.
+# each quarter mirrors about its own centre (x=7, x=17) with a and b exchanged, and every
+# device has one piece with its drain to the left and one with its drain to the right
+foreach {name key x orient} {
+    dummy_l ref 2 0    m3_l ref 4 h    m1_l pair 6 0    m2_l pair 8 h    m4_l ref 10 0
+    dummy_c ref 12 0
+    m4_r ref 14 h      m2_r pair 16 0  m1_r pair 18 h   m3_r ref 20 0    dummy_r ref 22 0
+} { put $name $key $x 25.6 $orient }
 
 # reset switches of the coupled gates
-put m21 reset_n 8 33.3
+put m21 reset_n 7.4 33.3
 put m23 reset_p 10 33.3
 put m24 reset_p 14 33.3 h
-put m22 reset_n 16 33.3 h
+put m22 reset_n 16.6 33.3 h
 
 # latch row, mirrored about x=12
 put m18 buffer_n 8.5 21.82 v
@@ -199,13 +215,16 @@ put m8 latch_n 10.8 21.82 v
 put m7 latch_n 13.2 21.82 180
 put m20 buffer_n 15.5 21.82 180
 
+# M13 and M14 sit under the sources of M8 and M7, so that a and b each run as one straight line,
+# and M10 and M11 face their sources outward, so that the cross-coupled gate lines run between
+# two vdda columns and not beside the other latch node's drains
 put m17 latch_p 6.4 14.72 v
-put m9 output_reset_p 8 14.72 v
-put m10 latch_p 9.6 14.72 v
-put m13 latch_p 11.2 14.72 v
-put m14 latch_p 12.8 14.72 180
-put m11 latch_p 14.4 14.72 180
-put m12 output_reset_p 16 14.72 180
+put m10 latch_p 8 14.72 180
+put m9 output_reset_p 9.6 14.72 v
+put m13 latch_p 11.445 14.72 v
+put m14 latch_p 12.555 14.72 180
+put m12 output_reset_p 14.4 14.72 180
+put m11 latch_p 16 14.72 v
 put m19 latch_p 17.6 14.72 180
 
 # tail row
@@ -221,14 +240,14 @@ foreach x {2.0 12.8} {
 }
 
 # wells and ties
-rect nwell 5.6 13.35 24 16.05
-ntap 6 24 15.55
+rect nwell 4.3 13.35 24 16.05
+ntap 4.7 24 15.55
 rect nwell 9.25 32.95 14.75 35.65
 rect nsd 11.6 33.3 12.4 35.3
 rect nsc 11.92 33.45 12.08 35.15
 rect m1 11.85 33.35 12.15 35.25
 ptap 2 24 9.8
-ptap 2 24 22.4
+ptap 0 24 22.4
 
 # bottom channel, with lat kept 1.2 um from vtail to limit the kick of lat edges on vtail
 gate m15 -0.4
@@ -238,91 +257,127 @@ gate m5 0.8
 gate m6 0.8
 track 0.8 8.7 15.3 24
 
-# tail channel
-foreach column {1 3} { tie m5 $column 9.8 }
-tie m6 1 9.8
+# tail channel, with the tail drains on the shared inner columns as the model assumes
+foreach column {0 2 4} { tie m5 $column 9.8 }
+foreach column {0 2} { tie m6 $column 9.8 }
 sd m15 s 10.35
-foreach column {0 2 4} { sd m5 $column 10.35 }
-track 10.35 [column m15 s] $term(m5,4)
-foreach column {0 2} { sd m6 $column 10.35 }
+foreach column {1 3} { sd m5 $column 10.35 }
+track 10.35 [column m15 s] $term(m5,3)
+sd m6 1 10.35
 sd m16 s 10.35
-track 10.35 $term(m6,0) [column m16 s]
+track 10.35 $term(m6,1) [column m16 s]
 sd m15 d 10.85
-track 10.85 [column m15 d] 4.6
-sd m16 d 10.85
-track 10.85 [column m16 d] 19.4
+track 10.85 [column m15 d] 2
+sd m16 d 9.8
+track 9.8 1 [column m16 d]
 
-gate m10 11.45
-gate m19 11.45
-track 11.45 9.6 17.6 15
-gate m17 11.95
-gate m11 11.95
-track 11.95 6.4 14.4 9
+# latd under the latch row, as far to the left as its feed runs to the right
 foreach name {m9 m13 m14 m12} { gate $name 12.45 }
-track 12.45 8 24
+track 12.45 0 24
 
-# latch channel
-foreach name {m17 m9 m10 m13 m14 m11 m12 m19} { tie $name s 15.55 }
-sd m13 d 16.15
-track 16.15 [column m13 d] 11.5
-sd m14 d 16.15
-track 16.15 [column m14 d] 12.5
-sd m17 d 16.65
-track 16.65 [column m17 d] 7
-sd m19 d 16.65
-track 16.65 [column m19 d] 17
-foreach name {m11 m12} { sd $name d 17.15 }
-foreach name {m8 m20} { gate $name 17.15 }
-track 17.15 10.8 [column m12 d] 14 15
-foreach name {m9 m10} { sd $name d 17.65 }
-foreach name {m18 m7} { gate $name 17.65 }
-track 17.65 [column m9 d] 13.2 9 10
-
-# pair channel
+# latch channel, top to bottom: shield, outa, shield, outb, shield
+# every drain line reaches both crossing tracks, so that outa and outb carry the same Metal2 and
+# cross each other's track equally
+foreach name {m17 m10 m9 m13 m14 m12 m11 m19} { tie $name s 15.55 }
 foreach name {m18 m20} { tie $name s 22.4 }
-foreach name {dummy_l dummy_r} {
-    tie $name d 22.4
-    tie $name s 22.4
+foreach {name x} {m17 5.6 m10 7.2 m11 16.8 m19 18.4 m8 7.2 m7 16.8 m18 9.345 m20 14.655} { side $name $x }
+foreach {x top y} {5.6 18.0 18.0 7.2 18.6 16.8 16.8 18.6 18.0 18.4 18.0 16.8} {
+    vwire m2 $x 13.5 $top
+    cut via2 $x $y
 }
-sd m18 d 23.0
-track 23.0 [column m18 d] 7
-sd m8 d 23.0
-track 23.0 [column m8 d] 10
-sd m7 d 23.0
-track 23.0 [column m7 d] 14
-sd m20 d 23.0
-track 23.0 [column m20 d] 17
-foreach name {m2_l m4_l m4_r m2_r m7} { sd $name [expr {$name eq "m7" ? "s" : "d"}] 23.6 }
-# b runs as far out as a to balance the wiring of the two latch nodes
-track 23.6 [column m3_l d] [column m3_r d] 12.5
-foreach name {m3_l m1_l m1_r m3_r} { sd $name d 24.1 }
-sd m8 s 24.1
-track 24.1 [column m3_l d] [column m3_r d] 11.5
-foreach name {m3_l m4_l m4_r m3_r} { sd $name s 24.6 }
-track 24.6 [column m3_l s] [column m3_r s] 19.4
-foreach name {m1_l m2_l m2_r m1_r} { sd $name s 25.1 }
-track 25.1 [column m1_l s] [column m1_r s] 4.6
+foreach {name top y} {m10 18.0 18.0 m9 21.1 18.0 m12 21.1 16.8 m11 18.0 16.8} {
+    vwire m2 [column $name d] $term($name,y) $top
+    cut via2 [column $name d] $y
+}
+foreach {name y} {m8 18.0 m7 16.8} {
+    vwire m2 [column $name d] $term($name,y) 16.8
+    cut via2 [column $name d] $y
+}
+track 18.0 5.6 16.8
+track 16.8 7.2 18.4
+foreach y {18.9 17.4 15.9} { track $y 5 19 }
+foreach x {5 19} {
+    vwire m2 $x 15.55 18.9
+    cut via1 $x 15.55
+    foreach y {18.9 17.4 15.9} { cut via2 $x $y }
+}
 
-# dummy gates strapped to their sources
-foreach name {dummy_l dummy_r} {
-    set x $term($name,gx)
+# dhi and dhi_b up the outer edges, clear of the latch nodes' gate lines
+foreach name {m18 m20} { sd $name d 19.5 }
+foreach {name x} {m17 4.4 m19 19.6} {
+    cut via2 [column $name d] $term($name,y)
+    track $term($name,y) [column $name d] $x
+    vwire m2 $x $term($name,y) 19.5
+    cut via2 $x $term($name,y)
+    cut via2 $x 19.5
+}
+track 19.5 4.4 [column m18 d]
+track 19.5 [column m20 d] 19.6
+
+# a and b, each one line from its trunk through the source of M8 or M7 to the drain of M13 or M14
+foreach {x y} {11.19 24.4 12.81 23.4} {
+    vwire m2 $x 24.4 14.22
+    cut via2 $x $y
+}
+
+# pair channel, top to bottom: sref, shield, a, b, shield
+# the a columns run on to the b trunk, so that every column of a and b has the same line and
+# crossings
+foreach name {dummy_l dummy_c dummy_r} {
+    foreach terminal {d s} { sd $name $terminal 24.95 }
+}
+foreach x {0.3 23.7} {
+    vwire m2 $x 24.95 21.85
+    foreach y {24.95 22.85} { cut via2 $x $y }
+    rect m1 [expr {$x - 0.15}] 21.7 [expr {$x + 0.15}] 22.4
+    cut via1 $x 21.85
+}
+foreach y {24.95 22.85} { track $y 0.3 23.7 }
+foreach {name y} {m3_l 24.4 m1_l 24.4 m2_l 23.4 m4_l 23.4 m4_r 23.4 m2_r 23.4 m1_r 24.4 m3_r 24.4} {
+    vwire m2 [column $name d] $term($name,y) 23.4
+    cut via2 [column $name d] $y
+}
+track 24.4 [column m3_l d] [column m3_r d]
+# b's trunk runs 0.18 um past a's at each end, because the substrate tie below it takes part of
+# its field, and without the stub signoff's extraction gave b 0.08 fF less than a
+track 23.4 [expr {[column m3_l d] - 0.18}] [expr {[column m3_r d] + 0.18}]
+foreach name {m3_l m4_l m4_r m3_r} { sd $name s 25.4 }
+track 25.4 1 [column m3_r s]
+
+# sin over the pair row, where only the w=4 pieces reach, clear of sref
+foreach name {m1_l m2_l m2_r m1_r} { cut via2 [column $name s] 28 }
+track 28 2 21
+
+# dummy gates strapped to both of their columns
+foreach name {dummy_l dummy_c dummy_r} {
     set y $term($name,gy)
+    set d [column $name d]
     set s [column $name s]
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$s + 0.15}] [expr {$y + 0.12}]
-    rect m1 [expr {$s - 0.15}] [expr {$term($name,y)}] [expr {$s + 0.15}] [expr {$y + 0.12}]
+    rect m1 [expr {$d - 0.15}] [expr {$y - 0.08}] [expr {$s + 0.15}] [expr {$y + 0.12}]
+    foreach x [list $d $s] { rect m1 [expr {$x - 0.15}] $term($name,y) [expr {$x + 0.15}] [expr {$y + 0.12}] }
 }
 
-# reference and input gates
-foreach name {m4_l m4_r} { gate $name 30.8 }
-track 30.8 11 24
-foreach name {m3_l m3_r} { gate $name 31.3 }
-track 31.3 5 24
-foreach name {m2_l m2_r} { gate $name 31.8 }
-foreach name {m24 m22} { sd $name d 31.8 }
-track 31.8 9 17.4
-foreach name {m1_l m1_r} { gate $name 32.3 }
-foreach name {m21 m23} { sd $name d 32.3 }
-track 32.3 6.6 17
+# reference gates over the pair row, rising to the centre's tracks past the input gates
+# the refp gate lines run on to the refn track, so that a and b sit beside equal lengths of both
+foreach name {m4_l m4_r} {
+    gate $name 28.8
+    vwire m2 $term($name,gx) 28.8 29.3
+}
+track 28.8 10 22.5
+link 22.5 28.8 30.8
+track 30.8 22.5 24
+foreach name {m3_l m3_r} { gate $name 29.3 }
+track 29.3 4 23
+link 23 29.3 31.3
+track 31.3 23 24
+
+# input gates 1 um apart, with no other track beside either
+foreach name {m2_l m2_r} { gate $name 30.8 }
+foreach name {m24 m22} { sd $name d 30.8 }
+track 30.8 8 17.4
+foreach name {m1_l m1_r} { gate $name 31.8 }
+foreach name {m21 m23} { sd $name d 31.8 }
+track 31.8 6 18
 foreach name {m21 m23 m24 m22} { sd $name s 32.8 }
 track 32.8 [column m21 s] 24
 
@@ -330,10 +385,10 @@ track 32.8 [column m21 s] 24
 foreach name {m23 m24} { gate $name 36.5 }
 track 36.5 10 24
 foreach name {m21 m22} { gate $name 37.0 }
-track 37.0 8 24
+track 37.0 7.4 24
 
 # C1 and C2 top plates down to gp and gn through a metal5 island
-foreach {x y} {6.6 32.3 17.4 31.8} {
+foreach {x y} {6.6 31.8 17.4 30.8} {
     rect m6 [expr {$x - 0.82}] 36.97 [expr {$x + 0.82}] 40.5
     rect m5 [expr {$x - 0.31}] 36.95 [expr {$x + 0.31}] 38.52
     rect via5 [expr {$x - 0.31}] 37.9 [expr {$x + 0.31}] 38.52
@@ -347,20 +402,18 @@ rect m5 6 48.3 7.2 49.4
 rect m5 6 48.8 24 49.4
 rect m5 22 42.7 24 44.7
 
-# links between channels
-link 7 16.65 23.0
-link 17 16.65 23.0
-link 11.5 16.15 24.1
-link 12.5 16.15 23.6
-link 10 17.65 23.0
-link 14 17.15 23.0
-link 9 17.65 11.95
-link 15 17.15 11.45
-link 4.6 25.1 10.85
-link 19.4 24.6 10.85
+# sin and sref down the outer edge, clear of the latch, of a and b and of the centre's latm
+link 2 28 10.85
+link 1 25.4 9.8
 
 # vdda from the latch well tie to the reset well tie
-stack 12 15.55
+# the latch well tie carries the sources of M13 and M14 on either side of the axis, so the
+# stack starts at Metal2 bridged to both
+rect m2 11.6 15.3 12.4 15.8
+cut via2 12 15.55
+rect m3 11.85 15.3 12.15 15.8
+cut via3 12 15.55
+rect m4 11.85 15.3 12.15 15.8
 stack 12 34.3
 vwire m4 12 15.55 34.3
 
@@ -477,22 +530,22 @@ pin vtail m3 30 0.8 1
 pin p1 m3 30.35 11.45 1
 rect m3 29.5 45.5 30.5 46.5
 pin p1b m3 30 46 1
-pin dhi m3 6.6 16.65 1
-pin dlo m3 53.4 16.65 1
+pin dhi m3 6 19.5 1
+pin dlo m3 54 19.5 1
 
 # internal nets for the benches and the extracted netlist
 foreach {name x y} {
-    dhi_b 17.4 16.65   dlo_b 42.6 16.65
+    dhi_b 18 19.5      dlo_b 42 19.5
     tin_hi 8 10.35     tin_lo 52 10.35
-    tref_hi 15 10.35   tref_lo 45 10.35
-    outa_hi 12 17.65   outa_lo 48 17.65
-    outb_hi 12 17.15   outb_lo 48 17.15
-    a_hi 6 24.1        a_lo 54 24.1
-    b_hi 11 23.6       b_lo 49 23.6
-    sin_hi 8 25.1      sin_lo 52 25.1
-    sref_hi 6 24.6     sref_lo 54 24.6
-    gp_hi 8.5 32.3     gp_lo 51.5 32.3
-    gn_hi 12 31.8      gn_lo 48 31.8
+    tref_hi 17 10.35   tref_lo 43 10.35
+    outa_hi 12 18      outa_lo 48 18
+    outb_hi 12 16.8    outb_lo 48 16.8
+    a_hi 6 24.4        a_lo 54 24.4
+    b_hi 6 23.4        b_lo 54 23.4
+    sin_hi 5 28        sin_lo 55 28
+    sref_hi 6 25.4     sref_lo 54 25.4
+    gp_hi 8.5 31.8     gp_lo 51.5 31.8
+    gn_hi 12 30.8      gn_lo 48 30.8
     latd 30 12.45      latm 26 10.35
     p1d 30 37.0        p1db 30 36.5
 } { pin $name m3 $x $y }
