@@ -98,8 +98,9 @@ M37, M38      nmos,    0.5u, 1u /     1    p1d driver
               pmos     0.13u
 ============= ======== ============== ==== ==================================================
 
-C_lat (4 fF) and C_vtail (2 fF) are estimated wire loads. The schematic gives the reason for
-every size beside its device.
+The schematic gives the reason for every size beside its device. Its estimated wire loads on lat
+and vtail were removed once the pair was drawn, and every bench that holds cmp_pair now simulates
+the extracted layout (see Layout below).
 
 Ratio sweep
 -----------
@@ -158,7 +159,8 @@ points. The trips rise steeply with W6 (2 to 3 mV per percent), so W6 carries th
 Results
 -------
 
-All figures come from the schematic, from ``signoff sim signoff/weytrip.toml BENCH --corner
+The figures below come from the schematic with its estimated wire loads, as it was before the
+layout, from ``signoff sim signoff/weytrip.toml BENCH --corner
 CORNER`` (trip with ``--samples 0 --at dvcm=-0.1,0,0.1`` for the nominal trips and ``--samples 10``
 for mismatch, seed as signoff draws it, and ``--samples 40 --seed 1`` at tt). Time per run is the
 ngspice run of one sample. Trip runs ran three at a time, decision runs one at a time.
@@ -190,21 +192,8 @@ trip run makes 10 to 14 decisions (11.6 on average at slow).
 
 The decision row is held at slow only.
 
-The crossings of supply against process and temperature, from ``make trip CORNER=... VDD=...
-TEMP=...`` (schematic, no mismatch), stay as close to 125 mV as the corners do. The ratio sweep
-covers ss at 85 C and ff at -40 C.
-
-======= ======== ======== ======== ========
-process supply   temp     hi trip  lo trip
-        (V)      (C)      (mV)     (mV)
-======= ======== ======== ======== ========
-ff      1.08     85       +120.45  -120.92
-ss      1.32     -40      +130.13  -130.59
-======= ======== ======== ======== ========
-
-Not run yet: the full 40 samples at slow and fast (CI runs them), the sf and fs corners, passives
-at the opposite corner to the transistors (C1 and C2 against the input pair's gate capacitance
-set the coupling ratio), and the extracted layout, which is not drawn.
+The crossings of the specification's ranges, including the sf and fs corners and passives
+against transistors, are recorded in the crossings document.
 
 Benches
 -------
@@ -231,13 +220,109 @@ The trip bench searches each comparator in turn. A search starts at its expected
 for hi, the negated hi trip for lo) and steps outward by 7.5 mV, doubling, until the decision
 changes, then bisects to a bracket of 0.94 mV. A search that passes the full scale stops. The
 bench writes one plot a decision (time, lat, inp, inn, dhi, dlo) to trip.raw, which
-``python3 -m weytrip.trip`` reads. It also prints Vds - Vdsat of M5 and M6 of each comparator
-1 ns after lat rises in the last decision of its search. The load on dhi and dlo is 5 fF.
+``python3 -m weytrip.trip`` reads. It also prints the drain voltage of M5 and M6 of each
+comparator 1 ns after lat rises in the last decision of its search. Vds - Vdsat, which the first
+schematic runs printed, needs the devices' operating point by name, and the extracted netlist
+renumbers the devices. The load on dhi and dlo is 5 fF.
 
 The decision bench runs the same search, then decides 5 mV above and 5 mV below the bracket's
 centre. Each is timed from lat at 50% to the rising output at 50%, which is dhi or dlo above
 the trip and the complementary buffer below it. Outputs and complements carry cload (20 fF).
 decision.delay_ns is the largest of the four.
+
+Layout
+------
+
+``make layout`` runs one Magic Tcl script, layout/cmp_pair.tcl, in batch and writes
+build/layout/cmp_pair.gds. Every device comes from the kit's generators (sg13_lv_nmos,
+sg13_lv_pmos and cap_cmim) at fixed coordinates, and every wire is drawn by the script. The cell
+is 60.3 um by 50.0 um (3012 um2). The hi comparator is drawn once and placed again mirrored about
+the cell's centre line as lo. The reference gates are crossed in the centre column, so M3 of hi
+and M4 of lo take refn.
+
+================ ===========================================================================
+region           content
+================ ===========================================================================
+centre column    lat and p1 buffers M31 to M38 (M34 as two w = 1u pieces), and the lat,
+                 vtail, latd, p1d, p1db, refp and refn lines across the cell
+pair row         D M3 M1 M2 M4 D M4 M2 M1 M3 D, M1 and M2 as two w = 4u pieces, M3 and M4 as
+                 two w = 2u pieces, all in one orientation, with a dummy at each end and one
+                 on the axis
+reset switches   M21 M23 and M24 M22 above the pair row, in their own well
+latch rows       PMOS M17 M10 M9 M13 and M14 M12 M11 M19, NMOS M18 M8 and M7 M20, each
+                 mirrored about the half's axis
+tail row         M15, M5 (four fingers), M6 (two fingers) and M16, side by side
+coupling caps    C1 and C2 side by side along the top edge, top plates down to gp and gn
+ties             substrate tie strips along the pair and tail channels, a well tie along the
+                 latch PMOS row
+================ ===========================================================================
+
+Each quarter of the pair row mirrors about its own centre with a and b exchanged, and every device
+has one piece with its drain to the left and one to the right, so both pairs are common-centroid
+and every a or b column has its own net or a grounded dummy beside it. The channels between the
+rows carry the differential nets between grounded shields (sref, shield, a, b, shield under the
+pair row, and shield, outa, shield, outb, shield in the latch channel), and latd runs alone in the
+bottom channel. Where a pair cannot mirror, both members get the same length, crossings and
+shields. All twelve ports are labelled on metal in the top cell, and so are the internal nets
+that the benches probe or that matter for matching (dhi_b, dlo_b, tin, tref, outa, outb, a, b,
+gp, gn, sin, sref, latd, latm, p1d and p1db).
+
+The trip point follows even a fraction of a femtofarad of unequal coupling to latd or the tail
+nodes. A first drawing with latd 1.20 fF from outa but 0.43 fF from outb, and sref 2.82 fF
+from a but 1.49 fF from b, tripped at +176.9 and -107.2 mV at tt, an offset of about 39 mV on
+both comparators (see the design notes). In the drawing now committed the largest difference to
+any net that switches during a decision is 0.006 fF for a and b, 0.004 fF for outa and outb and
+0.013 fF for dhi and dhi_b.
+
+Extracted wiring, from ``signoff extract signoff/cmp_pair.toml cmp_pair`` (capacitance only, all
+wiring capacitance on the net, coupling included; lo is the mirror of hi):
+
+========= ============ ========= ============
+net       wiring (fF)  net       wiring (fF)
+========= ============ ========= ============
+gp_hi     7.82         gn_hi     7.61
+a_hi      7.63         b_hi      7.63
+outa_hi   8.21         outb_hi   8.22
+lat       9.50         vtail     22.36
+latd      9.21         dhi, dlo  2.42
+========= ============ ========= ============
+
+The schematic's former estimates were 4 fF on lat and 2 fF on vtail.
+
+Extracted against schematic. Trip figures come from ``signoff sim signoff/weytrip.toml trip
+--corner CORNER`` with ``--samples 0 --at dvcm=0`` for the nominal trips and ``--samples 40`` for
+mismatch (worst of dvcm = -0.1, 0 and +0.1), and the decision time from ``signoff sim
+signoff/cmp_pair.toml decision --corner slow``. The schematic column is the schematic without its
+former wire loads, run the same way.
+
+========================================== ================ ================ ================
+figure                                     tt               slow             fast
+========================================== ================ ================ ================
+hi trip, no mismatch, schematic (mV)       +120.70          +132.05          +126.06
+hi trip, no mismatch, extracted (mV)       +118.96          +130.17          +125.45
+lo trip, no mismatch, schematic (mV)       -121.17          -133.46          -125.59
+lo trip, no mismatch, extracted (mV)       -119.23          -130.62          -125.42
+trip_hi, abs(mean) + 3 sigma, extracted    21.3             24.5             19.1
+trip_lo, abs(mean) + 3 sigma, extracted    19.7             23.0             19.4
+sigma of hi, lo, extracted (mV)            5.5, 5.1         6.2, 5.5         5.8, 6.0
+M5, M6 drain voltage, extracted (mV)       365 to 398,      271 to 306,      453 to 486,
+                                           368 to 388       244 to 265       486 to 505
+decision.delay_ns, extracted (ns)                           2.49
+decision.delay_ns, schematic (ns)                           2.15
+========================================== ================ ================ ================
+
+Mismatch gives each drawn piece its own draw, which raises sigma by about 1 mV against the
+schematic's single devices. With every wiring capacitor removed, the extracted netlist trips at the
+schematic's offset but 6 to 12 mV further out, most of it from the kit model's post-layout
+setting (pre_layout = 0), which drops the gate overlap capacitance that the pre-layout model
+estimates. The wiring on the latch's clock nodes pulls the trips back by a similar amount, so the
+agreement above is partly a cancellation. The decision is 0.34 ns slower than on the schematic,
+with 0.5 ns left against the specification's 3 ns.
+
+The project's own measure of two kit rules on the same GDS (``make rules``) puts the farthest N+
+point 11.2 um from a substrate tie (LU.b, 20 um). The only wide lines are six on Metal5 and one on
+Metal3; the least space beside them is 0.50 um against 0.24 um. The kit's DRC deck, run by
+signoff, finds no error, and LVS matches (72 devices, 38 nets).
 
 Changes from the published circuit
 ----------------------------------

@@ -143,3 +143,56 @@ value. The nominal trips at fast and three points of the ratio sweep moved by on
 mV or less) with the new bench, since one of their bisection steps fell close enough to the trip
 to be decided either way. These figures come from the schematic. The decision bench stops and
 resumes in the same way.
+
+Extracted trip points offset by 39 mV
+-------------------------------------
+
+The first drawing passed DRC and LVS, but on its extracted netlist the nominal trips at tt were
++176.9 and -107.2 mV against +120.7 and -121.2 mV on the schematic, and the trip bench needed 20
+to 22 decisions a run instead of 10 to 12.
+
+Cause: unequal wiring between the members of each differential pair. latd, which rises at the
+start of every decision while the latch nodes are precharged, coupled 1.20 fF into outa and
+0.43 fF into outb, sref coupled 2.82 fF into a and 1.49 fF into b, and a carried 1.2 fF more
+wiring than b. Replacing every coupling capacitor by its value to ground moved the trips to
++136.7 and -116.5 mV, so most of the offset came from coupling to switching nets.
+
+Fix: the pair row was redrawn with a dummy on its axis and each quarter mirrored with a and b
+exchanged, the pair and latch channels carry a, b, outa and outb between grounded shields, latd
+runs alone in the bottom channel, and every member of a pair gets the same length, crossings and
+shields. The largest remaining difference to a switching net is 0.013 fF, and the extracted
+trips now lie within 3 mV of the schematic's at tt, slow and fast.
+
+Transient operating point stopped at ibias
+------------------------------------------
+
+With the estimated wire loads on lat and vtail removed from the schematic, the trip bench at slow
+without mismatch stopped with "timestep too small" at ibias, and so did one of four mismatch
+samples on the extracted layout.
+
+Cause: the transient operating point took 20 ns steps through the first microseconds, where the
+bias block and the precharged latch move fast, and the step control lost the cascode node.
+
+Fix: the trip and decision benches take the transient operating point in 10 ns steps. Both
+failing runs then completed, and 360 extracted trip runs at tt, slow and fast completed with
+none lost.
+
+Generator widths are per finger
+-------------------------------
+
+The first drawing of M5 failed LVS with four fingers of 21 um each.
+
+Cause: Magic's sg13_lv_nmos generator takes w per finger, while the netlist gives the total width.
+
+Fix: the drawing script divides each device's width by its finger count before it calls the
+generator.
+
+Tail headroom probe lost on the extracted netlist
+-------------------------------------------------
+
+The trip bench printed Vds - Vdsat of M5 and M6 from each device's operating point, addressed by
+its instance name, and the extracted netlist renumbers the devices, so that probe would fail.
+
+Fix: the bench prints the tails' drain voltages from the labelled nets tin and tref, which the
+extracted netlist keeps. Vds - Vdsat from the earlier schematic runs stays in the comparator
+document.
