@@ -1,0 +1,48 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("crossings", Path(__file__).parent.parent / "scripts" / "crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+
+def write_run(root, bench, corner, changes, text, seed=None):
+    run = crossings.folder(root, bench, corner, changes, seed)
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+    return run
+
+
+def test_folders_are_named_as_signoff_names_its_points(tmp_path):
+    assert crossings.folder(tmp_path, "trip", "ss_1.32_85", [("dvcm", 0)]).name == "ss_1.32_85_dvcm_0.0"
+    assert crossings.folder(tmp_path, "decision", "fast", [("cload", "20f")]).name == "fast_cload_20f"
+    assert crossings.folder(tmp_path, "convert", "tt", [("vin", -0.47168)], 3).name == "tt_vin_-0.47168_sample_3"
+
+
+def test_figures_take_the_last_value_printed(tmp_path):
+    run = write_run(tmp_path, "clkgen", "fast", [], "margin_ns = 1.0e-01\nmargin_ns = 3.39e-01\n")
+    assert crossings.figure(run, "clkgen.margin_ns") == pytest.approx(0.339)
+
+
+def test_a_run_without_its_figure_fails(tmp_path):
+    run = write_run(tmp_path, "gain", "fast", [], "middle_db = 67.8\n")
+    with pytest.raises(crossings.Missing):
+        crossings.figure(run, "gain.min_gain_db")
+    with pytest.raises(crossings.Missing):
+        crossings.figure(tmp_path / "absent", "gain.min_gain_db")
+
+
+def test_an_aborted_convert_run_fails_with_its_cause(tmp_path):
+    text = "doAnalyses: TRAN:  Timestep too small; time = 8.00371e-06, timestep = 2.5e-21: cause unrecorded.\n"
+    write_run(tmp_path, "convert", "slow", [("vin", 0.03418)], text)
+    with pytest.raises(crossings.Missing, match="timestep too small at 8.0037 us"):
+        crossings.convert_point(tmp_path, "convert", "slow", 0.03418)
+
+
+def test_a_code_error_that_does_not_follow_from_the_code_fails(tmp_path):
+    text = "code_read = 2.0e+01\ncode_error_lsb = 0\npower_uw = 54.7\n"
+    write_run(tmp_path, "convert", "tt", [("vin", -0.47168)], text)
+    with pytest.raises(crossings.Missing, match="does not follow"):
+        crossings.convert_point(tmp_path, "convert", "tt", -0.47168)
