@@ -90,7 +90,7 @@ def table(rows):
 
 
 def crossings():
-    return [entry for entry in tomllib.loads(CONFIG.read_text()).get("corner", [])]
+    return tomllib.loads(CONFIG.read_text()).get("corner", [])
 
 
 def conditions(corner):
@@ -156,7 +156,7 @@ def reltol(arguments):
                 if point is None:
                     run = folder(root / tolerance / corner, bench, corner, [("vin", volts)])
                     spent = f"{seconds(run):.0f}" if (run / "run.log").exists() else ""
-                    cells.append(("aborted", "", "", spent))
+                    cells.append(("stopped", "", "", spent))
                 else:
                     cells.append((point[1], point[3], f"{point[4]:.2f}", f"{point[5]:.0f}"))
             rows.append((corner, f"{volts:+.5f}", ideal_code(volts), cells[0][0], cells[0][1], cells[1][0], cells[1][1],
@@ -177,7 +177,7 @@ def crossing_table(arguments):
     root = Path(arguments.runs)
     names = [corner["name"] for corner in crossings()]
     convert_bench = arguments.convert_bench
-    heading = ["crossing", "conditions", "trip hi mV", "trip lo mV", *(figure[1] for figure in BLOCK_FIGURES),
+    heading = ["crossing", "conditions", "trip hi mV", "trip lo mV", *(entry[1] for entry in BLOCK_FIGURES),
                "code error LSB", "power uW"]
     rows, failures, times = [heading], [], {}
     for corner in crossings():
@@ -271,6 +271,10 @@ def convert_mismatch(arguments):
         spent = [point[5] for result in results for point in result]
         summary.append(f"{corner}: worst code error {max(errors)} LSB, {sum(error > 1 for error in errors)} of {len(errors)} runs "
                        f"above 1 LSB, power {min(powers):.1f} to {max(powers):.1f} uW, {statistics.fmean(spent):.0f} s per run")
+        for seed, result in enumerate(results, 1):
+            shift = [point[1] - point[2] for point in result]
+            summary.append(f"{corner} seed {seed}: code error {min(shift):+d} to {max(shift):+d} LSB, "
+                           f"power {statistics.fmean(point[4] for point in result):.2f} uW")
     table(rows)
     print("\ncode (error against the ideal code, LSB) for each seed")
     for line in summary:
