@@ -3,9 +3,10 @@ Design review
 
 Each finding below is a fault of the plan shown on a concrete case worked by hand from the
 specification and the plan alone, before any circuit was drawn, and the plan carries its fix.
-Rows 1 to 7 come from the first pass over the plan and row 8 from a second. The last column
-names the test or run that covers each case, with its result on the schematic where it has run,
-and says where that test does not exist yet.
+Rows 1 to 7 come from the first pass over the plan and row 8 from a second. Rows 9 to 15 come from
+a third pass over the drawn comparator, the model, the flow and the CI budget, read beside the
+first clean-clone run. The last column names the test or run that covers each case, with its
+result where it has run, and says where that test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +25,11 @@ and says where that test does not exist yet.
      - The input pair is coupled through cap_cmim capacitors whose gate plates are reset in
        phase 1 near vrefp, so both pairs of a comparator share one common mode and both tails
        see the same drain voltage.
-     - The trip bench at slow with dvcm = -0.1 V, which also prints Vds - Vdsat of both tails
-       (rows trip_hi and trip_lo). In the full sign-off run on the schematic the least margins
-       over 40 seeds there were 136 mV (M5) and 103 mV (M6), and the trip points moved by under
-       1 mV over dvcm = -0.1 to +0.1 V.
+     - The trip bench at slow with dvcm = -0.1 V (rows trip_hi and trip_lo). In the full
+       sign-off run on the schematic the least Vds - Vdsat over 40 seeds there was 136 mV (M5)
+       and 103 mV (M6). On the extracted layout the bench prints the tails' drain voltages
+       instead (at least 271 mV for M5 and 244 mV for M6 at slow over 40 seeds), and the trip
+       points move by under 1 mV over dvcm = -0.1 to +0.1 V.
    * - 2
      - With the reference pair fully steered, the trip point is where the input pair's imbalance
        over I5 equals I6/I5, so it scales with absolute temperature. Centred at 27 C it lands at
@@ -113,3 +115,69 @@ and says where that test does not exist yet.
        The convert bench runs the co-simulated sequencer at the edges of those windows, with
        its capture 1 ns after clk falls and its selects at half swing about 2 ns after it. The
        flow and its port constraints are not built yet and are listed in signoff/pending.
+   * - 9
+     - Once the layout, the model and the flow land, the CI run grows by about 40 core-minutes
+       (model, agreement runs in the tt convert runs and their fault reruns, layout checks and
+       fault, model and logic faults) beyond the 143 CPU-minutes of the first run, and the build
+       runs ahead of ``signoff run``: about 34 minutes on 8 cores.
+     - high
+     - CPU-minutes are counted beside wall time, with limits of 200 CPU-minutes and 30 minutes
+       on 8 cores. Every new fault is aimed at a short item, and a looser solver tolerance for
+       the convert bench is used only if it gives the same codes at every corner and input.
+     - .ci/run prints the wall and CPU time of the whole run on its last line, and the README
+       records them with each bench's time per run (@CIWALL@ minutes and @CICPU@ CPU-minutes in
+       the run that the README reports). The layout fault is aimed at the comparator pair's LVS
+       (seconds). reltol = 1e-3 stopped 3 of 24 convert runs with "timestep too small" (crossings
+       document), so the convert bench keeps 1e-4.
+   * - 10
+     - The extracted layout might not reach the benches that judge the binding comparator rows:
+       a configuration that lists a parent cell hides its child's layout.
+     - high (partly wrong)
+     - The lock holds the comparator pair's own limits. signoff/weytrip.toml gives cmp_pair its
+       layout key and lists leaf cells only, and weytrip.spice has no .include lines, so trip,
+       decision, settle, clkgen, startup and convert all simulate the extracted comparator.
+       signoff/cmp_pair.toml takes the bias block as a plain include.
+     - signoff's note on each row's netlist in the full run, carried into the README's results
+       table (trip_hi, trip_lo and decision from the extracted layout in both configurations).
+       The extracted nominal trips lie within 3 mV of the schematic's at every corner (comparator
+       document).
+   * - 11
+     - The agreement would compare different draws: the stage does not cancel the OTA offset,
+       so a model fed an offset spread and noise against a nominal, noiseless transient
+       disagrees by 1 to 2 codes with nothing wrong.
+     - medium
+     - The agreement uses nominal block runs at tt, the same DC input and no model noise. The
+       capacitor-ratio spread goes into the SNDR model only.
+     - Row agree, not built yet (the model is listed in signoff/pending). The offset itself
+       is measured: 3 seeds move every code by 2 to 4 LSB at tt and slow (row
+       convert_mismatch, listed as unmet).
+   * - 12
+     - A model that takes its DAC term from its own thresholds never reads the sequencer's
+       selects, so a swapped dp and dn or a wrong bank order leaves logic.failures at 0.
+     - medium
+     - The model's stage follows the RTL's dp, dn, amp_a, in_a and hold, flags dp and dn
+       together, and the logic bench forces some illegal (0, 1) digits.
+     - Row logic_bench and its planted fault, not built yet (listed in signoff/pending).
+   * - 13
+     - Fitting r = 2v - d VREF over every input puts half the points beyond the OTA's range and
+       returns a stage gain near 1.2.
+     - medium
+     - One G, D and Vos are fitted only over the inputs whose ideal residue lies within range,
+       with a test in which a clipped line still gives G = 2.
+     - The residue bench and its tests, not built yet (listed in signoff/pending).
+   * - 14
+     - At about 200 CPU-minutes a 2-core machine needs over 100 minutes against CI's 120.
+     - medium
+     - The same budget as row 9, with CPU-minutes recorded every run.
+     - CPU time in the README: @CICPU@ CPU-minutes, about @TWOCORE@ minutes on 2 cores.
+   * - 15
+     - With vrefp and vrefn swapped at the comparator pair, hi trips at -125 mV and lo at
+       +125 mV, the digits between them read (0, 1), counted as 0, and every code is unchanged,
+       so the planted fault stays missed.
+     - low
+     - The sequencer sets a status output, digit_error, with each code when any digit of that
+       conversion read (0, 1), which no working comparator pair gives. It is meant for
+       production test and changes no code.
+     - Rows digit_error_tt and digit_error read the flag in the convert bench (0 at every
+       corner and input). The planted fault swapped_comparator_reference is aimed at
+       digit_error_tt and is @FAULT15@.
