@@ -131,4 +131,7 @@ The tail current is read from a replica of M18 in the bench whose drain copies v
 figure is set by the OTA output common mode, and every bias level is already within 2% when the
 ramp ends.
 
-Not run: mismatch, the sf and fs corners, and a supply ramp faster or slower than 10 us.
+The start-up bench at the sf and fs corners and the other crossings is in the crossings document
+(2.49 us at most, at ff, 1.32 V, -40 C).
+
+Not run: mismatch, and a supply ramp faster or slower than 10 us.

@@ -107,5 +107,8 @@ time per run (s)                        34      32      33      36              
 The least margin is always p1e to p1 at the falling edge, and it is smallest at ff and -40 C,
 where the weak stages are fastest. The row clock_order holds at every corner.
 
-Not run: mismatch, an extracted layout, and slow process at 1.32 V (every minimum separation
-shrinks as the devices speed up, so the fast columns bound it).
+The clock order with 20 mismatch seeds at fast and at ff, 1.32 V, -40 C, and at every crossing
+of the specification's ranges, is in the crossings document (0.306 ns at least, at ff, 1.32 V,
+-40 C).
+
+Not run: an extracted layout of the clock generator, which stays a schematic.

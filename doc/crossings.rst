@@ -8,8 +8,9 @@ pairings, and the passives need not follow the transistors. The runs below take 
 and the convert bench to those crossings, run mismatch where matching sets a margin, and test a
 looser simulator tolerance for the convert bench. They run outside CI.
 
-Every figure here comes from the schematic, because no block is drawn yet. None comes from an
-extracted layout or from the model.
+Every figure here comes from the schematic, run before the comparator pair was drawn, with the
+pair's estimated wire loads already removed. None comes from an extracted layout or from the
+model.
 
 Crossings
 ---------

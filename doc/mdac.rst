@@ -218,4 +218,8 @@ the positive step (0.00058 mV, 144.1 ns to within 1 mV), and at two crossings of
 specification's ranges: slow at 85 C (0.0018 mV, 181.5 ns) and fast at 1.08 V (0.0046 mV,
 153.3 ns). Each run took 52 to 56 s.
 
-Not run: mismatch, an extracted layout, and the crossings with passives at the opposite corner.
+The settle bench at all nine crossings, including passives at the opposite corner, is in the
+crossings document (0.0045 mV at worst, at ff, 1.08 V, 85 C), and so is the converter with
+mismatch.
+
+Not run: an extracted layout of the MDAC, which stays a schematic.

@@ -170,5 +170,9 @@ with 1.08 V and at 85 C with 1.32 V, ss transistors with bcs passives at -40 C a
 transistors with wcs passives at 85 C and 1.32 V. The least differential margin was 66.4 deg
 (hold, ss with bcs passives) and the least common-mode margin 75.6 deg (reset, same case).
 
-Not run: mismatch, .noise, the gain and start-up benches at the crossings, and an extracted
-layout. The settling of the boost doublets is judged only by the settle row of the MDAC.
+The gain, stability and start-up benches at all nine crossings, including ss and ff against the
+opposite passives, are in the crossings document. The gain row is missed there at ff, 1.08 V and
+85 C (56.85 dB), which the row gain_low_supply keeps.
+
+Not run: mismatch, .noise, and an extracted layout. The settling of the boost doublets is judged
+only by the settle row of the MDAC.
