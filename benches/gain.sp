@@ -20,18 +20,19 @@ xdrive3 p2b p2_s vdda 0 inverter
 xdrive4 p2 p2b vdda 0 inverter
 
 * Each phase 2 steps the Cs bottom plates by one staircase level, so the output
-* reaches the negated level. Four idle cycles let the cmfb settle first.
-vstair stair 0 pwl(0 0 4.499u 0 4.5u -0.5 4.999u -0.5 5u 0
-+ 5.499u 0 5.5u -0.4 5.999u -0.4 6u 0
-+ 6.499u 0 6.5u -0.3 6.999u -0.3 7u 0
-+ 7.499u 0 7.5u -0.2 7.999u -0.2 8u 0
-+ 8.499u 0 8.5u -0.1 8.999u -0.1 9u 0
-+ 9.499u 0 9.5u 0 9.999u 0 10u 0
-+ 10.499u 0 10.5u 0.1 10.999u 0.1 11u 0
-+ 11.499u 0 11.5u 0.2 11.999u 0.2 12u 0
-+ 12.499u 0 12.5u 0.3 12.999u 0.3 13u 0
-+ 13.499u 0 13.5u 0.4 13.999u 0.4 14u 0
-+ 14.499u 0 14.5u 0.5 14.999u 0.5 15u 0)
+* reaches the negated level. Ten idle cycles let the output common mode settle first; after
+* four, it was still 35 mV high at ff, 1.08 V, 85 C and took headroom from the first level.
+vstair stair 0 pwl(0 0 10.499u 0 10.5u -0.5 10.999u -0.5 11u 0
++ 11.499u 0 11.5u -0.4 11.999u -0.4 12u 0
++ 12.499u 0 12.5u -0.3 12.999u -0.3 13u 0
++ 13.499u 0 13.5u -0.2 13.999u -0.2 14u 0
++ 14.499u 0 14.5u -0.1 14.999u -0.1 15u 0
++ 15.499u 0 15.5u 0 15.999u 0 16u 0
++ 16.499u 0 16.5u 0.1 16.999u 0.1 17u 0
++ 17.499u 0 17.5u 0.2 17.999u 0.2 18u 0
++ 18.499u 0 18.5u 0.3 18.999u 0.3 19u 0
++ 19.499u 0 19.5u 0.4 19.999u 0.4 20u 0
++ 20.499u 0 20.5u 0.5 20.999u 0.5 21u 0)
 einp_source inp_s 0 value={vcm+v(stair)/2}
 einn_source inn_s 0 value={vcm-v(stair)/2}
 rinp inp_s bottomp 500
@@ -54,20 +55,20 @@ xcomparatorn outn 0 cap_cmim w=5u l=5u
 
 .control
 save v(outp) v(outn) v(sump) v(sumn) v(stair) v(vdda) v(xota.foldp) v(xota.sourcep)
-tran 1n 15u
+tran 1n 21u
 let differential_out = v(outp)-v(outn)
 let differential_in = v(sumn)-v(sump)
 let common_out = (v(outp)+v(outn))/2
-meas tran output_cm find common_out at=9.99u
+meas tran output_cm find common_out at=15.99u
 
 * stack voltages of the outp side at both ends of its swing
 let source_vsd = v(vdda)-v(xota.sourcep)
 let pcascode_vsd = v(xota.sourcep)-v(outp)
 let ncascode_vds = v(outp)-v(xota.foldp)
-meas tran source_vsd_top find source_vsd at=4.99u
-meas tran pcascode_vsd_top find pcascode_vsd at=4.99u
-meas tran ncascode_vds_bottom find ncascode_vds at=14.99u
-meas tran sink_vds_bottom find v(xota.foldp) at=14.99u
+meas tran source_vsd_top find source_vsd at=10.99u
+meas tran pcascode_vsd_top find pcascode_vsd at=10.99u
+meas tran ncascode_vds_bottom find ncascode_vds at=20.99u
+meas tran sink_vds_bottom find v(xota.foldp) at=20.99u
 
 * sample each level 10 ns before phase 2 ends
 let level = 0
@@ -75,7 +76,7 @@ let count = 11
 let output = vector(11)
 let input = vector(11)
 while level < count
-  let instant = 4.99u + level*1u
+  let instant = 10.99u + level*1u
   meas tran vod find differential_out at=$&instant
   meas tran vid find differential_in at=$&instant
   let output[level] = vod

@@ -106,8 +106,32 @@ The gain drops at the upper end of the swing, with outp near 0.81 V, where the P
 outp side has 89 mV across it. The lower end loses 5 dB as well, with 119 mV across the NMOS cascode. Every
 other crossing keeps at least 0.113 V on each device of the stack at both ends of the swing. At
 the same crossing the convert bench gave the ideal code at all 8 inputs, so the lost gain does not
-move a code there. The row is still missed, and the OTA's stack headroom needs a fix at this
-crossing.
+move a code there.
+
+The upper end is the first level of the gain bench's staircase, which it read after four idle
+cycles, and the output common mode was still settling then (0.594 V against 0.559 V settled), so
+outp stood 35 mV higher than it does in operation. The gain bench now runs ten idle cycles first,
+and the same crossing gives 62.02 dB at the upper end and 62.06 dB at the lower end, with 0.151 V
+across the PMOS source and 0.120 V across the cascode. Rerun with ``signoff sim mk/crossings.toml
+gain`` (schematic), the nine crossings give:
+
+=================== ==========
+corner              gain (dB)
+=================== ==========
+``ss_1.32_85``      68.71
+``ff_1.08_85``      62.02
+``ff_1.32_-40``     69.96
+``sf_1.08_-40``     66.77
+``sf_1.32_85``      68.25
+``fs_1.08_-40``     67.30
+``fs_1.32_85``      68.84
+``ss_bcs_1.08_-40`` 67.33
+``ff_wcs_1.32_85``  68.62
+=================== ==========
+
+At 1.08 V and 85 C the other processes give 62.10 dB (ss), 61.62 dB (sf) and 62.27 dB (fs). The
+case is kept as the row gain_low_supply (ff, 1.08 V, 85 C), which CI runs. The design notes of the
+OTA record the two circuit changes tried before the bench was found at fault.
 
 Run times
 ~~~~~~~~~
@@ -275,7 +299,9 @@ and convert, which are judged without mismatch. 16 of the 24 runs at each corner
 transfer curve (an offset of up to about 8 mV at the input) rather than bending it. The summing
 nodes are reset to vtop, so the stage does not cancel the OTA's offset. Three seeds give no useful
 sigma, and the convert rows are judged only without mismatch, but with mismatch the converter does
-not keep its codes within 2 LSB. Power moves by 2.4 uW at tt and 2.6 uW at slow between seeds. Each
+not keep its codes within 2 LSB. This is kept as the row convert_mismatch (3 seeds at tt, one
+mid-scale input), which CI runs and which stays unmet, listed in signoff/pending. Power moves by
+2.4 uW at tt and 2.6 uW at slow between seeds. Each
 run took 171 s at tt and 174 s at slow on average, with four runs at once.
 
 Commands

@@ -117,7 +117,8 @@ bottom plates step by one level of a staircase from -0.5 to +0.5 V in 0.1 V step
 OTA are read 10 ns before the end of each phase 2. The incremental gain between neighbouring
 levels is the change of the output over the change of the input, and gain.min_gain_db is the
 least of the ten. Repeating the tt run with a 250 kHz clock changed the result by 0.02 dB, so
-the levels are settled when they are read.
+the levels are settled when they are read. The staircase starts after ten idle cycles, once the
+output common mode has settled from power-up (see the design notes).
 
 The stability bench breaks the differential loop at the outputs and the common-mode loop across
 R1, and applies Middlebrook's double injection (voltage, then current) in an ac sweep from 10 kHz
@@ -146,7 +147,8 @@ CORNER``. Power is the average over the last cycle of the start-up bench.
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-gain.min_gain_db (dB)               66.4         67.4         67.4
+gain.min_gain_db, 4 cycles (dB)     66.4         67.4         67.4
+gain.min_gain_db, 10 cycles (dB)    68.2         67.4         68.5
 gain at midscale (dB)               69.8         69.5         69.9
 output common mode in phase 2 (V)   0.618        0.549        0.687
 stability.diff_pm_deg (deg)         73.5 hold    68.1 hold    73.8 hold
@@ -171,8 +173,11 @@ transistors with wcs passives at 85 C and 1.32 V. The least differential margin 
 (hold, ss with bcs passives) and the least common-mode margin 75.6 deg (reset, same case).
 
 The gain, stability and start-up benches at all nine crossings, including ss and ff against the
-opposite passives, are in the crossings document. The gain row is missed there at ff, 1.08 V and
-85 C (56.85 dB), which the row gain_low_supply keeps.
+opposite passives, are in the crossings document. The gain row was missed there at ff, 1.08 V and
+85 C (56.85 dB) while the bench read its first level after four idle cycles. With ten, the same
+crossing gives 62.02 dB, and the row gain_low_supply keeps it. The gain figures with ten idle
+cycles come from ``signoff sim mk/crossings.toml gain`` at tt, slow, fast and the nine crossings
+(schematic).
 
 Not run: mismatch, .noise, and an extracted layout. The settling of the boost doublets is judged
 only by the settle row of the MDAC.

@@ -82,3 +82,30 @@ The first start-up run stopped at 12 us with a timestep too small at node clk.
 Cause: the 500 ohm source resistor drove the clock generator input with no capacitance on the node.
 
 Fix: 10 fF on clk in the bench, a small share of a real input pad and wire.
+
+Gain short at the upper swing end at ff, 1.08 V, 85 C
+------------------------------------------------------
+
+The gain bench at the crossing ff, 1.08 V, 85 C (``signoff sim mk/crossings.toml gain --corner
+ff_1.08_85``) gave gain.min_gain_db = 56.85 dB at the upper end of the staircase and 62.05 dB at
+the lower end, with 0.148 V across the PMOS source and 0.089 V across the PMOS cascode of outp.
+
+Cause: the upper end is the first level of the staircase, and the bench read it after four idle
+cycles, while the output common mode was still settling from power-up. It stood at 0.594 V
+against 0.559 V once settled, so outp was at 0.843 V and the PMOS stack had only 0.237 V. A DC
+sweep of one PMOS stack on the bias block at this crossing gave 6.0 MOhm of output resistance
+with the present split of the stack and at most 6.1 MOhm with an even split, so the split is not
+what limits the gain there.
+
+Two design changes were tried before the cause was found, both on the schematic. Widening M8 of
+the bias block from 2.5u to 3.5u evened the split (0.124 V and 0.111 V) but gave 56.09 dB at the
+crossing and 63.40 dB at tt, because at 85 C the source device needs about 0.15 V itself. It was
+dropped. Doubling the refresh caps C3 and C4 to 0.2 pF made the common mode settle before the
+first level (61.48 dB at the crossing) at a cost of 1.5 to 3.8 degrees of common-mode margin. It
+was not kept either, because the circuit was not at fault.
+
+Fix: the gain bench runs ten idle cycles before its staircase. The design is unchanged, and the
+bench now gives 62.02 dB at the upper end and 62.06 dB at the lower end at the crossing, and at
+least 61.6 dB at 1.08 V and 85 C for every process (the row gain_low_supply holds the ff case). That is still short of
+the 66 dB that the plan budgets at the swing ends, because at 85 C and 1.08 V the PMOS stack keeps
+about 0.12 V across its cascode.
