@@ -33,10 +33,14 @@ setup:
 test:
 	python3 -m pytest -q tests
 
-trip: netlists
+# the comparator pair as drawn, extracted by signoff
+build/extracted/cmp_pair.spice: build/layout/cmp_pair.gds build/netlist/cmp_pair.spice
+	signoff extract signoff/cmp_pair.toml cmp_pair > build/layout/extract.log
+
+trip: netlists build/extracted/cmp_pair.spice
 	python3 -m weytrip.trip --corner $(CORNER) $(AT)
 
-convert: netlists build/sequencer/sequencer.so
+convert: netlists build/sequencer/sequencer.so build/extracted/cmp_pair.spice
 	python3 -m weytrip.convert --corner $(CORNER) $(AT)
 
 sndr:

@@ -15,7 +15,7 @@ import numpy as np
 from . import ngspice, raw
 
 SETTLE_S = 20e-9
-CELLS = ("cmp_pair", "bias")
+CELLS = (ngspice.ROOT / "build" / "extracted" / "cmp_pair.spice", "bias")
 
 
 class TripError(ValueError):
