@@ -12,9 +12,11 @@ has no ladder and the comparators draw no static current.
     make check
 
 `make setup` installs what the project uses (Python packages from requirements.txt, and g++ and
-make where they are missing). `make check` builds everything from source, runs the tests and then
-`signoff run signoff/weytrip.toml`, and prints signoff/pending. CI runs exactly these two commands
-(.ci/run).
+make where they are missing). `make check` builds everything from source (netlists, the sequencer's
+co-simulation library and the comparator layout), runs the tests, prints the project's own measure
+of two kit rules on the drawn comparator, then runs `signoff run` on each configuration in
+signoff/ (weytrip.toml and cmp_pair.toml), and prints signoff/pending. CI runs exactly these two
+commands (.ci/run), and prints the wall and CPU time of the whole run on its last line.
 
 ## Block diagram
 
@@ -31,7 +33,7 @@ make where they are missing). `make check` builds everything from source, runs t
            |  lat, p1 ------------------------------>| comparators   |
            |                       |                 +-------^-------+
            +--> sequencer (SystemVerilog, RSD) <--- dhi, dlo |
-                   |  code[8:0], valid                       |
+                   |  code[8:0], valid, digit_error          |
  ibias --> bias --> vbp vbpc vbnc vbn vtop (ota, mdac), vtail +
 ```
 
