@@ -39,77 +39,112 @@ commands (.ci/run), and prints the wall and CPU time of the whole run on its las
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run of
-`bash .ci/run` on a clean clone of this tree (commit a640ab4) with an empty HOME, on 2026-12-25
-with 8 cores. The
-numbers are those of its `signoff run signoff/weytrip.toml` report,
-build/signoff/weytrip/report.json, which ended SIGNOFF OPEN. No figure comes from an extracted layout
-or from the model, which do not exist yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 91f3605
+(whose sources this tree holds unchanged; later commits change documents only), with an empty
+HOME, on 2026-12-25 with 8 cores, and is that of its `signoff run` reports, build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json. The
+comparator pair is simulated from its extracted layout in every bench that holds it (trip,
+decision, settle, startup, clkgen and convert): `signoff run` extracts build/layout/cmp_pair.gds
+and puts that netlist in the decks. The other blocks (ota, mdac, clkgen and bias) come from
+their schematics. No figure comes from the model, which does not exist yet. Corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C,
+best-case passives).
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.3 | 23.5 | 17.2 |
-| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | 60 | 18.7 | 26.9 | 16.0 |
-| decision | lat to output, 5 mV beyond the trip, 20 fF (ns) | 3 | | 2.16 | |
-| gain | least OTA DC gain over +/-0.5 V (dB) | 60 | 66.4 | 67.4 | 67.4 |
-| settle | residue error 400 ns into amplify, full-scale step (mV) | 1 | 0.0006 | 0.0002 | 0.0058 |
-| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | 60 | 73.5 | 68.1 | 73.8 |
-| stability_cm | worst common-mode phase margin (deg) | 45 | 79.3 | 76.5 | 79.6 |
-| startup | end of supply ramp to every bias within 2% (us) | 10 | 1.49 | 1.49 | 1.49 |
-| clock_order | least margin of the clock generator's edge order (ns) | 0 (min) | 0.85 | 1.40 | 0.56 |
-| convert_tt, convert | worst code error at the 8 DC inputs (LSB) | 2 | 1 | 0 | 0 |
-| power, power_stretch | analog blocks and clock generator at 100 kS/s (uW) | 240, 120 (tt) | 54.7 | 48.5 | 62.1 |
-| logic_reset | unknown outputs after reset in Icarus | 0 | 0 | | |
+signoff/cmp_pair.toml ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match,
+extraction, and decision met on the extracted layout. The cell is 3012 um2, with 221.9 fF of
+wiring capacitance in all.
 
-The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. The rows agree,
-sndr, sndr_stretch, logic_bench and the three flow rows have no bench yet (the model and the
-flow are not built), and they stand in signoff/pending.
+| row | figure | source | limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 21.3 | 24.5 | 19.1 |
+| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 19.7 | 23.0 | 19.4 |
+| decision | lat to output, 5 mV beyond the trip, 20 fF (ns), both configurations | extracted cmp_pair | 3 | | 2.49 | |
+| gain | least OTA DC gain over +/-0.5 V (dB) | schematic ota, bias | 60 | 68.2 | 67.4 | 68.5 |
+| gain_low_supply | the same, fast process at 1.08 V and 85 C (dB) | schematic ota, bias | 60 | | | 62.0 |
+| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0003 | 0.0001 | 0.0057 |
+| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | schematic ota, bias | 60 | 73.5 | 68.1 | 73.8 |
+| stability_cm | worst common-mode phase margin (deg) | schematic ota, bias | 45 | 79.3 | 76.5 | 79.6 |
+| startup | end of supply ramp to every bias within 2% (us) | schematic, extracted cmp_pair | 10 | 1.49 | 1.49 | 1.49 |
+| clock_order | least margin of the clock generator's edge order (ns) | schematic, extracted cmp_pair | 0 (min) | 0.85 | 1.40 | 0.56 |
+| convert_tt, convert, convert_midscale_tt | worst code error at the 8 DC inputs (LSB) | schematic, extracted cmp_pair | 2 | 1 | 0 | 0 |
+| convert_mismatch | code error at mid-scale, 3 seeds (LSB) | schematic, extracted cmp_pair | 2 | 4 | | |
+| digit_error_tt, digit_error | conversions that read the illegal digit (0, 1) | schematic, extracted cmp_pair | 0 | 0 | 0 | 0 |
+| power, power_stretch | analog blocks and clock generator at 100 kS/s (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 54.9 | 48.6 | 62.5 |
+| logic_reset | unknown outputs after reset in Icarus | RTL | 0 | 0 | | |
 
-Time per run, from the same sign-off run with 8 runs at once. The trip bench's budget is 5 s a
-run and the convert bench's 3 minutes. The trip bench keeps to it on average but not in every
-run, and the convert bench exceeds it on average under this load. A trip run alone on the
-machine takes 3.9 s (`make trip CORNER=ss VDD=1.08 TEMP=-40`), and a convert
-run 154 to 176 s with two at once (`make convert`).
+The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. convert_mismatch
+misses: the stage does not cancel its own offset, so a mismatch draw moves every code by the same
+2 to 4 LSB, and it stands in signoff/pending with that reason. The rows agree, sndr, sndr_stretch,
+logic_bench and the three flow rows have no bench yet (the model and the flow are not built), and
+they stand in signoff/pending too, so the weytrip run ends SIGNOFF OPEN.
+
+The runs outside CI (crossings of the specification's ranges, mismatch of the clock order and of
+the converter, the solver tolerance of the convert bench) are recorded with their commands in the
+crossings document, doc/crossings.rst.
+
+The project's own measure of two kit rules on the drawn comparator (`make rules`, printed by CI,
+gating nothing; the kit's DRC deck in `signoff run` judges the rules): the farthest point of an N+
+area outside a well lies 11.2 um from a substrate tie (LU.b, 20 um), and the only wide lines with
+a neighbour within reach are six Metal5 lines, 0.50 um from it against 0.24 um.
+
+Time per run, from the run folders of the same sign-off run, with 8 runs at once:
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 4.9 s mean, 6.8 s most (4.9 s mean at tt) | both trip points of one seed, about 12 clocked decisions |
-| decision | 1 | 6.6 s | both comparators, both signs, at slow |
-| gain | 3 | 12 s | input staircase over +/-0.5 V |
-| settle | 3 | 57 s | power-up, four cycles, 5 us amplify phase |
-| stability | 3 | 3.1 s | three AC loops with Tian's probe |
-| startup | 3 | 56 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 39 s | clock generator with its real loads, two cycles |
-| convert | 24 | 182 s mean, 207 s most | whole converter, one DC input, one conversion after power-up |
+| trip | 360 | 7.8 s mean, 10.5 s most (7.3 s mean at tt) | both trip points of one seed, 10 to 14 clocked decisions |
+| decision | 1 | 9.1 s | both comparators, both signs, at slow |
+| gain | 4 | 18 s | input staircase over +/-0.5 V |
+| settle | 3 | 58 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 3.4 s | three AC loops with Tian's probe |
+| startup | 3 | 68 s | 10 us supply ramp with the clock running |
+| clkgen | 3 | 36 s | clock generator with its real loads, two cycles |
+| convert | 27 | 182 s mean, 199 s most | whole converter, one DC input, one conversion after power-up |
 
-The whole of .ci/run took 25.9 minutes: the rows 14.3, the three planted faults 11.5, and the
-build and the tests under a minute.
+The decision row of signoff/cmp_pair.toml runs the same deck once more in that configuration.
+Both benches miss their budgets per run. On the extracted comparator the trip bench takes 7.8 s on
+average against 5 s, 2.8 s (56%) more, and 10.5 s at most. The convert bench takes 182 s on
+average against 3 minutes, 2 s more, and 199 s at most; an earlier clean-clone run of the same
+sources took 168 s on average, so the margin lies within the spread between runs.
+
+The whole of .ci/run took 22.7 minutes (1362 s) on 8 cores and 145.6 CPU-minutes (user and
+system time of every process, simulators included): the weytrip rows 19.3 minutes, its three
+planted faults 3.0 minutes, and the setup, build, tests, rule measure and the whole cmp_pair
+configuration under half a minute. On a 2-core machine the same CPU time takes about 75 minutes,
+within CI's 120.
 
 ## Planted faults
 
 Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the tree,
-and then reruns the row that the fault must fail.
+and then reruns the item that the fault must fail. Each is aimed at a short item, so that its
+rerun stays short.
 
-| fault | slip | row | result in the sign-off run |
+| fault | slip | item | result in the sign-off run |
 |---|---|---|---|
+| uncrossed_lo_reference | the lo half's reference gates drawn as a plain mirror of the hi half, not crossed | cmp_pair LVS | caught |
 | code_left_out_of_reset | the code register is left out of the sequencer's reset | logic_reset | caught |
-| swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | convert_tt | missed, listed in signoff/pending |
-| swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_tt | caught |
+| swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | digit_error_tt | caught |
+| swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_midscale_tt | caught |
 
 The swapped references move the hi trip to -125 mV and the lo trip to +125 mV. Between them the
-comparators give (dlo, dhi) = (0, 1), which the sequencer reads as digit 0, so the digits and the
-codes do not change.
+comparators give (dlo, dhi) = (0, 1), which the sequencer reads as digit 0, so the codes do not
+change. The sequencer flags that digit on its status output digit_error, which no working
+comparator pair sets, and the row digit_error_tt reads it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | netlists the five leaf schematics (build/netlist) and builds the sequencer's d_cosim library |
-| `make trip CORNER=ss VDD=1.08 TEMP=-40` | bisects the differential input over clocked decisions and prints both trip points against +/-125 mV |
-| `make convert CORNER=tt` | runs the whole converter in ngspice, with the sequencer co-simulated through d_cosim and Verilator, and prints the codes of the 8 DC inputs beside their ideal codes |
+| `make` | netlists the five leaf schematics (build/netlist), builds the sequencer's d_cosim library and draws the comparator pair (build/layout/cmp_pair.gds) |
+| `make layout` | runs layout/cmp_pair.tcl in Magic and writes build/layout/cmp_pair.gds |
+| `make rules` | the project's own measure of LU.b and of the space beside wide lines on the drawn comparator |
+| `make layout-png` | renders doc/img/cmp_pair_layout.png from the GDS |
+| `make trip CORNER=ss VDD=1.08 TEMP=-40` | bisects the differential input over clocked decisions on the extracted comparator pair and prints both trip points against +/-125 mV |
+| `make convert CORNER=tt` | runs the whole converter in ngspice, with the extracted comparator pair and the sequencer co-simulated through d_cosim and Verilator, and prints the codes of the 8 DC inputs beside their ideal codes |
+| `make crossings` | every block bench at the crossings of the specification's ranges, and convert at the three worst (doc/crossings.rst) |
+| `make mismatch-clock` | clock_order with fixed-seed mismatch at fast and at ff, 1.32 V, -40 C |
+| `make mismatch-convert` | convert with 3 fixed seeds at tt and slow, all 8 inputs |
+| `make reltol` | convert at every corner and input with reltol 1e-3 and 1e-4, and compares the codes |
 | `make sndr` | not built yet: the real-number model does not exist, so it says so and exits non-zero |
-| `make ratio-sweep` | trip points over W6/W5, temperature and process |
+| `make ratio-sweep` | trip points over W6/W5, temperature and process (schematic) |
 | `make switch-sweep` | DC conductance of the switches at ss, 1.08 V, -40 C |
 | `make test` | the tests of the project's own measurement code |
 
@@ -122,22 +157,30 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff help`). It judges what the project builds and builds nothing itself. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
 listed in signoff/pending with its reason. The locked limits are in signoff/weytrip.limits.toml,
-an exact copy of the specification's lock. This tree is not signed off: its run ends SIGNOFF
-OPEN, because the model, the sequencer's flow and the comparator layout are not built yet and one
-planted fault is missed, all listed in signoff/pending.
+an exact copy of the specification's lock, and the comparator pair's own configuration is in
+signoff/cmp_pair.limits.toml, an exact copy too. signoff/cmp_pair.toml (kind analog) judges the
+drawn comparator pair: DRC, LVS, extraction and its decision row. It ends SIGNOFF PASS. The
+weytrip configuration (kind models) ends SIGNOFF OPEN, because the model and the sequencer's
+flow are not built yet and convert_mismatch is not met, all listed in signoff/pending.
 
 The other tools come from the design machine: ngspice 45 with the kit's OSDI models, xschem,
-Verilator 5, Icarus Verilog, and the IHP SG13G2 PDK under PDK_ROOT.
+Magic (the drawing script), Verilator 5, Icarus Verilog, and the IHP SG13G2 PDK under PDK_ROOT.
+Inside `signoff run`, KLayout runs the kit's DRC deck, Magic extracts and netgen compares for
+LVS. The Python packages in requirements.txt include KLayout's, which reads the GDS for the
+rule measure and the plot.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | the leaf blocks cmp_pair, ota, mdac, clkgen and bias as xschem schematics |
+| layout/ | the comparator pair's drawing, one Magic Tcl script |
 | spice/ | the top level weytrip, hand-written SPICE |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |
-| weytrip/ | Python measurement code (trip-point extractor, convert runner, raw reader) |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items |
+| weytrip/ | Python measurement code (trip-point extractor, convert runner, raw reader, rule measure) |
+| scripts/ | the sweeps, the crossing runner and the layout plot |
+| mk/ | the Makefile's parts: layout, rules, sweeps, crossings and mismatch runs |
+| signoff/ | the two sign-off configurations, their locked limits and the list of open items |
 | tests/ | tests of the measurement code, the sequencer's reset test and the planted faults |
-| doc/ | block documents, the design review table and the design-failure notes |
+| doc/ | block documents, the crossings document, the design review table and the design-failure notes |
