@@ -320,8 +320,9 @@ agreement above is partly a cancellation. The decision is 0.34 ns slower than on
 with 0.5 ns left against the specification's 3 ns.
 
 The project's own measure of two kit rules on the same GDS (``make rules``) puts the farthest N+
-point 11.2 um from a substrate tie (LU.b, 20 um). The only wide lines are six on Metal5 and one on
-Metal3; the least space beside them is 0.50 um against 0.24 um. The kit's DRC deck, run by
+point 11.2 um from a substrate tie (LU.b, 20 um). It finds nine wide lines: two on Metal2 and one
+on Metal3, with no neighbour within 0.96 um over a run above 1 um, and six on Metal5, whose least
+space to a neighbour is 0.50 um against 0.24 um. The kit's DRC deck, run by
 signoff, finds no error, and LVS matches (72 devices, 38 nets).
 
 Changes from the published circuit
