@@ -179,7 +179,7 @@ def crossing_table(arguments):
     convert_bench = arguments.convert_bench
     heading = ["crossing", "conditions", "trip hi mV", "trip lo mV", *(entry[1] for entry in BLOCK_FIGURES),
                "code error LSB", "power uW"]
-    rows, failures, times = [heading], [], {}
+    rows, failures, times, converted = [heading], [], {}, {}
     for corner in crossings():
         name = corner["name"]
         row = [name, conditions(corner)]
@@ -206,7 +206,7 @@ def crossing_table(arguments):
                 failures.append(str(error))
         if name in arguments.convert_at:
             try:
-                points = convert_points(root / "convert", convert_bench, name)
+                points = converted[name] = convert_points(root / "convert", convert_bench, name)
                 row += [mark(max(point[3] for point in points), CODE_LIMIT), f"{max(point[4] for point in points):.1f}"]
                 times.setdefault("convert", {}).update((f"{name} {point[0]}", point[5]) for point in points)
             except Missing as error:
@@ -222,17 +222,11 @@ def crossing_table(arguments):
     table([("bench", "runs", "mean s", "most s", "total s")] +
           [(bench, len(spent), f"{statistics.fmean(spent.values()):.0f}", f"{max(spent.values()):.0f}", f"{sum(spent.values()):.0f}")
            for bench, spent in times.items()])
-    if arguments.convert_at:
+    if converted:
         print()
-        rows = [("crossing", "vin V", "code", "ideal", "error", "power uW")]
-        for name in arguments.convert_at:
-            try:
-                rows += [(name, f"{point[0]:+.5f}", point[1], point[2], point[3], f"{point[4]:.1f}")
-                         for point in convert_points(root / "convert", convert_bench, name)]
-            except Missing:
-                pass
-        if len(rows) > 1:
-            table(rows)
+        table([("crossing", "vin V", "code", "ideal", "error", "power uW")] +
+              [(name, f"{point[0]:+.5f}", point[1], point[2], point[3], f"{point[4]:.1f}")
+               for name in arguments.convert_at if name in converted for point in converted[name]])
     unknown = [name for name in arguments.convert_at if name not in names]
     failures += [f"{name} is no corner of {CONFIG.name}" for name in unknown]
     for failure in failures:
