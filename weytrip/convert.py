@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import ngspice
 
 INPUTS = (-0.47168, -0.31348, -0.13184, -0.02051, 0.03418, 0.12207, 0.29004, 0.45605)
-CELLS = (ngspice.ROOT / "build" / "extracted" / "cmp_pair.spice", "ota", "mdac", "clkgen", "bias")
+CELLS = (ngspice.CMP_PAIR_EXTRACTED, "ota", "mdac", "clkgen", "bias")
 VREF = 0.5
 
 

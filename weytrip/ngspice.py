@@ -11,6 +11,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# the comparator pair as drawn, extracted by make (signoff extract), which make trip and make convert simulate
+CMP_PAIR_EXTRACTED = ROOT / "build" / "extracted" / "cmp_pair.spice"
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 CORNERS = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 85.0)}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"

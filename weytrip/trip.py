@@ -15,7 +15,7 @@ import numpy as np
 from . import ngspice, raw
 
 SETTLE_S = 20e-9
-CELLS = (ngspice.ROOT / "build" / "extracted" / "cmp_pair.spice", "bias")
+CELLS = (ngspice.CMP_PAIR_EXTRACTED, "bias")
 
 
 class TripError(ValueError):
