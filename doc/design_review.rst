@@ -98,8 +98,8 @@ result where it has run, and says where that test does not exist yet.
        the expected trip point). The model part of convert runs at tt only. The layout fault
        is aimed at decision. Every run and rerun is counted.
      - CI wall time and each bench's time per run, recorded in the README. On the extracted
-       comparator pair the trip bench takes 7.8 s a run on average with 8 runs at once, 2.8 s
-       over its 5 s, the convert bench 182 s, and the whole of .ci/run 22.7 minutes. The
+       comparator pair the trip bench takes 8.0 s a run on average with 8 runs at once, 3.0 s
+       over its 5 s, the convert bench 177 s, and the whole of .ci/run 22.2 minutes. The
        layout fault is aimed at the comparator pair's LVS, and the fault on the DAC selects at
        one mid-scale conversion (row convert_midscale_tt).
    * - 8
@@ -127,7 +127,7 @@ result where it has run, and says where that test does not exist yet.
        on 8 cores. Every new fault is aimed at a short item, and a looser solver tolerance for
        the convert bench is used only if it gives the same codes at every corner and input.
      - .ci/run prints the wall and CPU time of the whole run on its last line, and the README
-       records them with each bench's time per run (22.7 minutes and 145.6 CPU-minutes in
+       records them with each bench's time per run (22.2 minutes and 144.3 CPU-minutes in
        the run that the README reports). The layout fault is aimed at the comparator pair's LVS
        (seconds). reltol = 1e-3 stopped 3 of 24 convert runs with "timestep too small" (crossings
        document), so the convert bench keeps 1e-4.
@@ -171,7 +171,7 @@ result where it has run, and says where that test does not exist yet.
      - At about 200 CPU-minutes a 2-core machine needs over 100 minutes against CI's 120.
      - medium
      - The same budget as row 9, with CPU-minutes recorded every run.
-     - CPU time in the README: 145.6 CPU-minutes, about 75 minutes on 2 cores.
+     - CPU time in the README: 144.3 CPU-minutes, about 75 minutes on 2 cores.
    * - 15
      - With vrefp and vrefn swapped at the comparator pair, hi trips at -125 mV and lo at
        +125 mV, the digits between them read (0, 1), counted as 0, and every code is unchanged,

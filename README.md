@@ -39,7 +39,7 @@ commands (.ci/run), and prints the wall and CPU time of the whole run on its las
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 91f3605
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e806568
 (whose sources this tree holds unchanged; later commits change documents only), with an empty
 HOME, on 2026-12-25 with 8 cores, and is that of its `signoff run` reports, build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json. The
 comparator pair is simulated from its extracted layout in every bench that holds it (trip,
@@ -90,24 +90,24 @@ Time per run, from the run folders of the same sign-off run, with 8 runs at once
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 7.8 s mean, 10.5 s most (7.3 s mean at tt) | both trip points of one seed, 10 to 14 clocked decisions |
-| decision | 1 | 9.1 s | both comparators, both signs, at slow |
+| trip | 360 | 8.0 s mean, 11.7 s most (8.4 s mean at tt) | both trip points of one seed, 10 to 14 clocked decisions |
+| decision | 1 | 9.2 s | both comparators, both signs, at slow |
 | gain | 4 | 18 s | input staircase over +/-0.5 V |
-| settle | 3 | 58 s | power-up, four cycles, 5 us amplify phase |
-| stability | 3 | 3.4 s | three AC loops with Tian's probe |
-| startup | 3 | 68 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 36 s | clock generator with its real loads, two cycles |
-| convert | 27 | 182 s mean, 199 s most | whole converter, one DC input, one conversion after power-up |
+| settle | 3 | 56 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 3.3 s | three AC loops with Tian's probe |
+| startup | 3 | 69 s | 10 us supply ramp with the clock running |
+| clkgen | 3 | 37 s | clock generator with its real loads, two cycles |
+| convert | 27 | 177 s mean, 187 s most | whole converter, one DC input, one conversion after power-up |
 
 The decision row of signoff/cmp_pair.toml runs the same deck once more in that configuration.
-Both benches miss their budgets per run. On the extracted comparator the trip bench takes 7.8 s on
-average against 5 s, 2.8 s (56%) more, and 10.5 s at most. The convert bench takes 182 s on
-average against 3 minutes, 2 s more, and 199 s at most; an earlier clean-clone run of the same
-sources took 168 s on average, so the margin lies within the spread between runs.
+The trip bench misses its budget per run: on the extracted comparator it takes 8.0 s on average
+against 5 s, 3.0 s (60%) more, and 11.7 s at most. The convert bench takes 177 s on average
+against 3 minutes and 187 s at most; two earlier clean-clone runs of the same circuits took 168 s
+and 182 s on average, so it sits at its budget within the spread between runs.
 
-The whole of .ci/run took 22.7 minutes (1362 s) on 8 cores and 145.6 CPU-minutes (user and
-system time of every process, simulators included): the weytrip rows 19.3 minutes, its three
-planted faults 3.0 minutes, and the setup, build, tests, rule measure and the whole cmp_pair
+The whole of .ci/run took 22.2 minutes (1332 s) on 8 cores and 144.3 CPU-minutes (user and
+system time of every process, simulators included): the weytrip rows 18.9 minutes, its three
+planted faults 2.9 minutes, and the setup, build, tests, rule measure and the whole cmp_pair
 configuration under half a minute. On a 2-core machine the same CPU time takes about 75 minutes,
 within CI's 120.
 
