@@ -43,8 +43,8 @@ trip: netlists build/extracted/cmp_pair.spice
 convert: netlists build/sequencer/sequencer.so build/extracted/cmp_pair.spice
 	python3 -m weytrip.convert --corner $(CORNER) $(AT)
 
-sndr:
-	@echo "sndr: the real-number model is not built yet, so there is no SNDR to print"; exit 1
+sndr: all build/extracted/cmp_pair.spice
+	python3 -m weytrip.model
 
 # every configuration runs, and the first that fails fails the target
 signoff: all

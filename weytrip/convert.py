@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -18,10 +17,7 @@ def ideal_code(volts):
 
 
 def measured(log, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
-    if not found:
-        raise ngspice.SimulationError(f"the convert bench printed no {name}")
-    return float(found[-1])
+    return ngspice.measured(log, name, "the convert bench")
 
 
 def convert(volts, process, vdd, temp, folder):

@@ -5,6 +5,7 @@ models. The kit's corner libraries, the temperature, vdd and the cells' netlists
 the same way that signoff adds them, so a hand run and a signoff run simulate the same circuit.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -64,11 +65,42 @@ def netlists(names):
 
 def run(deck, folder, process, vdd, temp, cells, seed=None, params=None, minutes=10):
     """Run a bench deck in its own folder and return the log. Any ngspice error raises."""
+    return execute(deck, folder, header(process, vdd, temp, seed), netlists(cells), params, minutes)
+
+
+def run_signoff(deck, folder, params=None, minutes=10, seed=None):
+    """Run a bench deck inside a signoff command or post script, on the corner and cells that signoff gives,
+    and with the kit's mismatch models drawn from the seed when one is given."""
+    try:
+        header_path, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set, so this is no signoff run") from None
+    if not header_path.is_file() or not netlist.is_file():
+        raise SimulationError(f"signoff's header {header_path} or netlist {netlist} is missing")
+    header_text = f'.include "{header_path}"\n'
+    if seed:
+        header_text = mismatch(header_path.read_text(), seed)
+    return execute(deck, folder, header_text, [netlist], params, minutes)
+
+
+def mismatch(header_text, seed):
+    """A corner header with the mismatch sections of the kit's libraries and its own seed."""
+    sections = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(?:_mismatch)?\s*$", re.I | re.M)
+    text, count = sections.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", header_text)
+    if count < 5:
+        raise SimulationError(f"the corner header names {count} of the five libraries that have mismatch sections")
+    text = re.sub(r"^(\.option\s.*?)\bseed=\d+", rf"\g<1>seed={seed}", text, flags=re.I | re.M)
+    if not re.search(rf"^\.option\s.*\bseed={seed}\b", text, re.I | re.M):
+        text += f".option seed={seed}\n"
+    return text
+
+
+def execute(deck, folder, header_text, cells, params=None, minutes=10):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).split("\n")
-    body = [lines[0], header(process, vdd, temp, seed)]
-    body += [f'.include "{path}"' for path in netlists(cells)]
+    body = [lines[0], header_text]
+    body += [f'.include "{path}"' for path in cells]
     body += [line for line in lines[1:] if line.strip().lower() != ".end"]
     body += [f".param {name}={value}" for name, value in (params or {}).items()]
     body.append(".end\n")
@@ -88,3 +120,17 @@ def run(deck, folder, process, vdd, temp, cells, seed=None, params=None, minutes
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason}; see {folder / 'run.log'}")
     return log
+
+
+def measured(log, name, bench="the bench"):
+    """The last value printed as "name = number" in a log."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise SimulationError(f"{bench} printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SimulationError(f"{bench} printed {name} = {found[-1]}, which is no finite number")
+    return value
