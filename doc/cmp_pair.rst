@@ -325,6 +325,38 @@ on Metal3, with no neighbour within 0.96 um over a run above 1 um, and six on Me
 space to a neighbour is 0.50 um against 0.24 um. The kit's DRC deck, run by
 signoff, finds no error, and LVS matches (72 devices, 38 nets).
 
+Trip points against temperature
+-------------------------------
+
+``make trip-temperature`` runs the trip bench through the runner of ``python3 -m weytrip.trip``
+on the extracted comparator pair (build/extracted/cmp_pair.spice, from ``signoff extract``) with
+the bias block's schematic, at 1.2 V, dvcm = 0 and without mismatch. It covers the processes tt,
+ss, ff, sf and fs at -40, -10, 27, 55 and 85 C, with the passives that the sign-off corners pair
+with each process (typical for sf and fs). scripts/trip_temperature.py prints the table to
+build/trip_temperature.txt and draws doc/img/trip_temperature.png. It fails, and draws nothing,
+when any of the 25 points cannot be measured. The make target is not part of CI.
+
+====== ================== ================== ================== ================== ==================
+temp   tt                 ss                 ff                 sf                 fs
+(C)    hi / lo (mV)       hi / lo (mV)       hi / lo (mV)       hi / lo (mV)       hi / lo (mV)
+====== ================== ================== ================== ================== ==================
+-40    +118.02 / -118.36  +128.31 / -128.73  +109.61 / -109.84  +125.50 / -125.89  +111.47 / -111.77
+-10    +118.02 / -118.34  +127.38 / -127.78  +110.55 / -110.75  +124.57 / -124.93  +111.48 / -111.74
+27     +118.96 / -119.23  +127.38 / -127.75  +114.28 / -114.44  +125.52 / -125.84  +113.35 / -113.57
+55     +121.77 / -122.02  +129.27 / -129.60  +118.95 / -119.08  +128.33 / -128.63  +116.15 / -116.34
+85     +127.40 / -127.61  +132.07 / -132.39  +129.03 / -129.14  +133.02 / -134.23  +121.72 / -121.88
+====== ================== ================== ================== ================== ==================
+
+Each figure is the centre of a bracket of 0.94 mV or less, which is why tt gives the same upper
+trip at -40 and -10 C. The tt point at 27 C is the extracted figure of the table above. The
+largest error from +/-125 mV is -15.4 mV (hi at ff, -40 C). Every process drifts outward as the
+temperature rises, by 3.8 mV at ss and 19.4 mV at ff from -40 to 85 C, so the spread between
+processes shrinks from 18.7 mV at -40 C to 11.3 mV at 85 C. The supply is 1.2 V at every point,
+so the ss and ff figures differ from those of the slow and fast corners. The 25 runs took 91 s
+with two at once, 7.0 s per run on average and 8.0 s at most.
+
+.. image:: img/trip_temperature.png
+
 Changes from the published circuit
 ----------------------------------
 

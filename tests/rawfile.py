@@ -5,12 +5,12 @@ import numpy as np
 NAMES = ("time", "v(inp)", "v(inn)", "v(lat)", "v(dhi)", "v(dlo)")
 
 
-def write(path, plots, ascii=False):
+def write(path, plots, ascii=False, names=NAMES):
     with open(path, "ab") as out:
         for table in plots:
             head = ["Title: synthetic trip bench", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-                    f"No. Variables: {len(NAMES)}", f"No. Points: {len(table)}", "Variables:"]
-            head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(NAMES)]
+                    f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+            head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
             if ascii:
                 rows = "".join(f" {point}\t" + "\n\t".join(f"{value:.15e}" for value in row) + "\n\n"
                                for point, row in enumerate(table))

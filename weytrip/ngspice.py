@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # the comparator pair as drawn, extracted by make (signoff extract), which make trip and make convert simulate
 CMP_PAIR_EXTRACTED = ROOT / "build" / "extracted" / "cmp_pair.spice"
-PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+# sf and fs take typical passives, as in the crossings' corners
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 CORNERS = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 85.0)}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
@@ -40,9 +41,11 @@ def header(process, vdd, temp, seed=None):
     models = kit_folder() / "models"
     end = "_mismatch" if seed else ""
     passive = PASSIVES[process]
+    # the kit has diode corners for ss and ff only
+    diode = process if process in ("ss", "ff") else "tt"
     sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{passive}{end}",
                 "CAP": f"cap_{passive}{end}", "HBT": f"hbt_{passive}{end}",
-                "DIO": f"dio_{process}"}
+                "DIO": f"dio_{diode}"}
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".option seed={seed or 1} method=gear reltol=1e-4", f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,509 @@
+weytrip datasheet
+=================
+
+weytrip is a 9-bit, 100 kS/s cyclic ADC hard macro on IHP SG13G2, built from sg13_lv devices
+only. It runs from one 1.08 to 1.32 V rail between -40 and 85 C and takes ten cycles of a 1 MHz
+clock per conversion. One 1.5-bit stage is used nine times. Its two capacitor banks take turns
+around one fully differential folded-cascode OTA, so that one bank amplifies the residue while the
+other samples it. The two comparators of the stage embed their thresholds at +/-VREF/4 in a second
+differential pair driven by the reference, so the stage needs no ladder and the comparators draw no
+static current. The sequencer adds the stage digits with redundant signed-digit (RSD)
+correction.
+
+The macro is delivered as the analog core (SPICE subcircuit weytrip, with its five leaf blocks as
+xschem schematics and the comparator pair as a drawn layout) and the sequencer in SystemVerilog.
+The integrator connects the sequencer between the core's comparator outputs and its select inputs.
+
+Block diagram
+-------------
+
+::
+
+    vinp,vinn --500R--+                          +-----------------------------+
+    (bench)           |   +---------------+      |  ota: folded cascode,        |
+    vrefp,vrefn ------+-->| mdac          |<---->|  PMOS input, SC-CMFB         |
+                          | banks A and B |      +--------------+--------------+
+                          | TG switches,  |<--- outp,outn ------+
+                          | select latches|                     |
+                          +---^-------^---+             +-------v-------+
+             p1 p1e p2 p2e    |       | selects         | cmp_pair      |--> dhi, dlo
+    clk --> clkgen -----------+       |                 | two threshold |
+              |  lat, p1 ------------------------------>| comparators   |
+              |                       |                 +-------^-------+
+              +--> sequencer (SystemVerilog, RSD) <--- dhi, dlo |
+                      |  code[8:0], valid, digit_error          |
+    ibias --> bias --> vbp vbpc vbnc vbn vtop (ota, mdac), vtail +
+
+Ports
+-----
+
+The table lists the pins of the analog core (subcircuit weytrip) and, from rst_n on, those of the
+sequencer (module sequencer). dhi, dlo and the selects connect the two, and clk drives both. Logic
+levels are 0 and vdda in every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 46 28
+
+   * - name
+     - direction
+     - description
+     - levels
+   * - vdda
+     - supply
+     - analog blocks and clock generator
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+     - 0 V
+   * - vinp, vinn
+     - input
+     - differential input, sampled onto 1 pF on each side by bank A
+     - VCM +/- 0.25 V each, +/-0.5 V differential
+   * - vrefp
+     - input
+     - upper reference, also the reset level of the comparators' input gates
+     - VCM + 0.25 V
+   * - vrefn
+     - input
+     - lower reference
+     - VCM - 0.25 V
+   * - ibias
+     - input
+     - bias current into the bias generator, which sinks it to vss
+     - 5 uA
+   * - clk
+     - input
+     - conversion clock; high is phase 1 (OTA reset, sampling), low is phase 2 (amplify)
+     - 1 MHz, 50% duty cycle
+   * - dhi, dlo
+     - output
+     - comparator decisions, to the sequencer; 1 above +125 mV and above -125 mV of residue
+     - valid in phase 1 (see Conversion timing)
+   * - amp_a, in_a, hold, dp, dn
+     - input
+     - selects from the sequencer: bank A amplifies, bank A samples the input, hold the input,
+       stage digit +1, stage digit -1
+     - change after clk falls (see Conversion timing)
+   * - rst_n
+     - input
+     - synchronous reset of the sequencer, active low, sampled at the falling clk edge
+     - logic
+   * - code[8:0]
+     - output
+     - conversion result, offset binary
+     - 0 to 511
+   * - valid
+     - output
+     - asserted for one clock period when a new code is out
+     - logic
+   * - digit_error
+     - output
+     - the conversion read the illegal digit (dlo, dhi) = (0, 1), which only a faulty comparator
+       pair gives; updated with the code, for production test
+     - logic
+
+VCM is not a pin. The OTA holds its output common mode at the mean of vrefp and vrefn.
+
+Operating conditions
+--------------------
+
+=================== ======================================= ====================================
+condition           value                                   note
+=================== ======================================= ====================================
+supply vdda         1.08 to 1.32 V, 1.2 V typical
+temperature         -40 to 85 C
+clock               1 MHz, 50% duty cycle, ten cycles per   benches use 1 ns edges through
+                    conversion (100 kS/s)                   50 ohm
+reference           vrefp - vrefn = VREF = 0.5 V about      benches drive each through 10 ohm
+                    VCM = vdda/2
+input range         +/-VREF differential about VCM          benches drive each side through
+                                                            500 ohm
+resolution          9 bits, 1 LSB = 2 VREF / 512 = 1.953 mV
+bias current        5 uA into ibias
+=================== ======================================= ====================================
+
+The ideal code of a differential input v = vinp - vinn is floor(256 (v / VREF + 1)), clipped to 0
+to 511. Trip points are untrimmed.
+
+The sign-off corners pair process, supply and temperature as follows. Runs at the other crossings
+of the supply and temperature ranges, including the sf and fs processes, are recorded in the
+crossings document.
+
+====== ======= ========== ====== ====
+corner process passives   supply temp
+                          (V)    (C)
+====== ======= ========== ====== ====
+tt     tt      typical    1.2    27
+slow   ss      worst-case 1.08   -40
+fast   ff      best-case  1.32   85
+====== ======= ========== ====== ====
+
+Conversion timing
+-----------------
+
+A conversion takes ten clock cycles. Each cycle starts at a rising clk edge with phase 1 (clk
+high), in which the OTA outputs are shorted, and ends with phase 2 (clk low), in which a bank
+amplifies. The comparators decide at the start of each phase 1 on the residue that the OTA holds
+at the end of the phase 2 before it, and the sequencer captures the decision at the next falling
+clk edge. Conversions follow one another without a gap.
+
+===== =========================== ========================================= ===================
+cycle phase 1                     phase 2                                   decision at the
+                                                                            next rising clk
+===== =========================== ========================================= ===================
+1     bank A samples vin          bank A holds vin with both capacitors     d1 on vin
+                                  fed back
+2     OTA reset, banks float      bank A amplifies its own held charge,     d2
+                                  r1 = 2 vin - d1 VREF, bank B samples r1
+3 to  OTA reset, banks float      bank B (k odd) or A (k even) amplifies,   dk
+9                                 r(k-1) = 2 r(k-2) - d(k-1) VREF, the
+                                  other bank samples it
+10    OTA reset                   idle, code and valid updated at the       none
+                                  falling clk edge that starts this phase
+===== =========================== ========================================= ===================
+
+Each digit dk is -1, 0 or +1 for (dlo, dhi) = (0, 0), (1, 0) or (1, 1), and the illegal (0, 1)
+counts as 0 and sets digit_error. The sequencer forms raw = sum of dk 2^(9-k) and code =
+floor((raw + 512) / 2), clipped to 0 to 511. The input is sampled when p1e falls, just after the
+falling clk edge of cycle 1. code, digit_error and valid change at the falling clk edge of cycle
+10, 9.5 us after the conversion starts. valid stays high for one clock period, and code holds
+until the next conversion's result, 10 us later. After reset the first conversion starts with the
+phase 1 that ends at the first falling clk edge at which rst_n is high.
+
+Within a cycle the clock generator orders its edges as below. The minimum is what the row
+clock_order holds at every corner, and the tt column comes from the clkgen bench on the schematic
+(clock generator document, section Clock order).
+
+=========== ================================================ ======= ========
+edge        event                                            minimum tt
+                                                             (ns)    (ns)
+=========== ================================================ ======= ========
+clk rises   p2e falls, then lat rises                        0       3.29
+clk rises   lat rises to p2 falls                            3       74.1
+clk rises   p2 falls to p1 or p1e rises                      1       2.71
+clk falls   the sequencer captures dhi and dlo, and its
+            selects are valid at most 2 ns after clk falls
+clk falls   clk falls to lat falls                           1       2.17
+clk falls   p1e falls to p1 falls (p1e is the sample         0.5     1.35
+            instant)
+clk falls   p1 falls to p2 or p2e rises                      1       7.60
+clk falls   clk falls to p2 or p2e rises                     4       9.56
+=========== ================================================ ======= ========
+
+The comparators' outputs are valid once the decision time of the row decision (electrical
+characteristics) has passed after lat rises. They return to 0 when lat falls, so they are valid
+only during phase 1. Phase 1 lasts about 420 ns and phase 2 about 570 ns, and the row settle
+reads the residue 400 ns into phase 2.
+
+.. image:: img/conversion_timing.png
+
+One conversion of an input of +0.29004 V at tt from ``make conversion-timing`` (scripts/
+plot_timing.py, one run of the convert bench on the schematic with the extracted comparator pair),
+which gives code 404, the ideal code.
+
+Electrical characteristics
+--------------------------
+
+The measured figures are taken from the README's Results section, which gives those of the
+sign-off reports of one run of ``bash .ci/run`` on a clean clone of commit e806568 (the CI run
+below). The run column names the bench of that run. convert_midscale_tt is taken from the same
+run's report, because the README gives it together with convert_tt. The rows of the model, the
+sequencer's flow and the residue stage have no bench yet, so they are not yet measured. Limits are
+the specification's, apart from the project's own rows (gain_low_supply, clock_order,
+convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 27 9 7 7 7 14 14
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+     - run
+   * - trip_hi
+     - upper trip error from +125 mV, abs(mean) + 3 sigma over 40 seeds, worst of dvcm = -0.1,
+       0, +0.1 V (mV)
+     - 60
+     - 21.3
+     - 24.5
+     - 19.1
+     - extracted layout
+     - CI run, trip
+   * - trip_lo
+     - lower trip error from -125 mV, as trip_hi (mV)
+     - 60
+     - 19.7
+     - 23.0
+     - 19.4
+     - extracted layout
+     - CI run, trip
+   * - decision
+     - lat to output, 5 mV beyond the trip, 20 fF (ns)
+     - 3
+     -
+     - 2.49
+     -
+     - extracted layout
+     - CI run, decision (both configurations)
+   * - gain
+     - least OTA DC gain over +/-0.5 V (dB)
+     - 60 min
+     - 68.2
+     - 67.4
+     - 68.5
+     - schematic
+     - CI run, gain
+   * - gain_low_supply
+     - the same at ff, 1.08 V, 85 C, in the fast column (dB)
+     - 60 min
+     -
+     -
+     - 62.0
+     - schematic
+     - CI run, gain
+   * - settle
+     - residue error 400 ns into amplify, full-scale step (mV)
+     - 1
+     - 0.0003
+     - 0.0001
+     - 0.0057
+     - schematic, extracted cmp_pair
+     - CI run, settle
+   * - stability_diff
+     - worst differential phase margin of hold, amplify and reset (deg)
+     - 60 min
+     - 73.5
+     - 68.1
+     - 73.8
+     - schematic
+     - CI run, stability
+   * - stability_cm
+     - worst common-mode phase margin (deg)
+     - 45 min
+     - 79.3
+     - 76.5
+     - 79.6
+     - schematic
+     - CI run, stability
+   * - startup
+     - end of the supply ramp to every bias within 2% (us)
+     - 10
+     - 1.49
+     - 1.49
+     - 1.49
+     - schematic, extracted cmp_pair
+     - CI run, startup
+   * - clock_order
+     - least margin of the clock generator's edge order (ns)
+     - 0 min
+     - 0.85
+     - 1.40
+     - 0.56
+     - schematic, extracted cmp_pair
+     - CI run, clkgen
+   * - convert_tt, convert
+     - worst code error at the 8 DC inputs (LSB)
+     - 2
+     - 1
+     - 0
+     - 0
+     - schematic, extracted cmp_pair
+     - CI run, convert
+   * - convert_midscale_tt
+     - code error at +0.03418 V (LSB)
+     - 2
+     - 0
+     -
+     -
+     - schematic, extracted cmp_pair
+     - CI run, convert
+   * - convert_mismatch
+     - code error at +0.03418 V, 3 mismatch seeds (LSB), missed
+     - 2
+     - 4
+     -
+     -
+     - schematic, extracted cmp_pair
+     - CI run, convert
+   * - digit_error_tt, digit_error
+     - conversions that read the illegal digit (0, 1)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted cmp_pair
+     - CI run, convert
+   * - power
+     - analog blocks and clock generator with the bias current, 100 kS/s, worst of the 8
+       inputs (uW); the limit holds at tt
+     - 240
+     - 54.9
+     - 48.6
+     - 62.5
+     - schematic, extracted cmp_pair
+     - CI run, convert
+   * - power_stretch
+     - the same, stretch (uW)
+     - 120
+     - 54.9
+     -
+     -
+     - schematic, extracted cmp_pair
+     - CI run, convert
+   * - agree
+     - model codes against transistor codes at the 8 DC inputs (LSB)
+     - 1
+     - not yet measured
+     -
+     -
+     - model
+     - none yet
+   * - sndr
+     - SNDR for a -1 dBFS sine, worst corner (dB)
+     - 52 min
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model
+     - none yet
+   * - sndr_stretch
+     - the same, stretch (dB)
+     - 54 min
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model
+     - none yet
+   * - residue stage
+     - stage gain, DAC step and offset for the model
+     - none
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - schematic
+     - none yet
+   * - logic_bench
+     - failed checks of the self-checking sequencer bench around the model
+     - 0
+     - not yet measured
+     -
+     -
+     - model
+     - none yet
+   * - logic_reset
+     - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL (Icarus)
+     - CI run, logic
+   * - flow_setup
+     - worst setup slack of the routed sequencer, slow and fast, 5% derate (ns)
+     - 0 min
+     - not yet measured
+     -
+     -
+     - routed sequencer
+     - none yet
+   * - flow_hold
+     - worst hold slack, as flow_setup (ns)
+     - 0 min
+     - not yet measured
+     -
+     -
+     - routed sequencer
+     - none yet
+   * - flow_route
+     - routing and DRC violations of the routed sequencer
+     - 0
+     - not yet measured
+     -
+     -
+     - routed sequencer
+     - none yet
+
+convert_mismatch is missed. The stage does not cancel its own offset, because the summing nodes
+are reset to vtop, so a mismatch draw moves every code by the same 2 to 4 LSB. The nominal codes
+stay within 1 LSB. The drawn comparator pair
+passes the kit's DRC deck and LVS in its own sign-off configuration, and occupies 3012 um2.
+
+Changes from the published comparator
+-------------------------------------
+
+Each comparator follows section 4, "Proposed comparator", of "A CMOS Dynamic Comparator for
+Pipelined ADCs with Improved Speed/Power Ratio" (Liu Ke and Yang Haigang, Chinese Journal of
+Semiconductors, January 2008), which was built in 0.35 um CMOS at 3.3 V. Two switched-current
+differential pairs, one driven by the input and one by the reference, feed a cross-coupled latch
+with PMOS reset accelerators. The changes below were needed to carry it to sg13_lv devices at
+1.2 V. The comparator pair document gives the sizes and the runs behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - reason at 1.2 V
+   * - The input pair is coupled to the OTA outputs through MIM capacitors, and its gates are
+       reset to vrefp in phase 1 while the OTA outputs are shorted.
+     - A DC-coupled input pair at a low input common mode leaves its tail with almost no
+       headroom at the slow corner, and the tail current and the trip then follow the common
+       mode. With the reset, both pairs sit at one common mode whatever the input's, and the trips
+       move by under 1 mV over an input common mode of +/-0.1 V.
+   * - The tail gates stay at vtail from the bias block, and each tail is switched by a series
+       NMOS driven by lat.
+     - The published circuit switches the tail gates with the latch clock. At 1.2 V the tails
+       must run from a bias level, and switching their gates would draw their gate charge from
+       vtail at every lat edge and let it droop during the decision.
+   * - The threshold is set by the ratio of the tails (W6/W5) and the input pair's inversion
+       level, and was found by sweeping the trip bench, not by the width ratio W3/W1.
+     - The 0.5 V reference steers the reference pair hard at 1.2 V, so the trip is where
+       the input pair's imbalance matches the reference tail's current, and the square-law
+       relation between W3/W1 and the threshold no longer holds.
+   * - The input tail is drawn shorter than the vtail reference device (L = 0.7 um against
+       1 um), so that I6/I5 falls as the temperature rises.
+     - The input pair works in moderate inversion, where the trip grows with absolute
+       temperature. The falling current ratio cancels most of that drift, and the nominal trips
+       stay within 15.4 mV of +/-125 mV from -40 to 85 C at every process at 1.2 V (curve below).
+
+Main curves
+-----------
+
+.. image:: img/trip_temperature.png
+
+Trip points of the extracted comparator pair against temperature at tt, ss, ff, sf and fs, 1.2 V,
+dvcm = 0, without mismatch, with the ideal +/-125 mV and the +/-60 mV limits, from ``make
+trip-temperature``.
+
+.. image:: img/residue_settling.png
+
+Residue against its final value through the amplify phase after a full-scale step, from the
+schematic with the extracted comparator pair.
+
+.. image:: img/model_spectrum.png
+
+Output spectrum of the model for a -1 dBFS sine at the worst corner, from the model, whose noise is
+an estimate from .noise.
+
+.. image:: img/model_linearity.png
+
+DNL and INL of the model.
+
+.. image:: img/cmp_pair_layout.png
+
+The drawn comparator pair (60.3 um by 50.0 um), rendered from build/layout/cmp_pair.gds by ``make
+layout-png``.
+
+.. image:: img/sequencer_layout.png
+
+The sequencer routed on sg13g2_stdcell by the kit's stock OpenROAD flow.
+
+The residue settling plot, the model's spectrum and linearity and the sequencer layout come from
+the residue bench, the model and the flow, which are not yet in this tree, so those four images are
+not yet made.

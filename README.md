@@ -145,6 +145,8 @@ comparator pair sets, and the row digit_error_tt reads it.
 | `make reltol` | convert at every corner and input with reltol 1e-3 and 1e-4, and compares the codes |
 | `make sndr` | not built yet: the real-number model does not exist, so it says so and exits non-zero |
 | `make ratio-sweep` | trip points over W6/W5, temperature and process (schematic) |
+| `make trip-temperature` | trip points of the extracted comparator pair from -40 to 85 C at tt, ss, ff, sf and fs, 1.2 V, and doc/img/trip_temperature.png |
+| `make conversion-timing` | one convert run at tt, about 3 minutes, drawn as doc/img/conversion_timing.png for the datasheet |
 | `make switch-sweep` | DC conductance of the switches at ss, 1.08 V, -40 C |
 | `make test` | the tests of the project's own measurement code |
 
@@ -179,8 +181,8 @@ rule measure and the plot.
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |
 | weytrip/ | Python measurement code (trip-point extractor, convert runner, raw reader, rule measure) |
-| scripts/ | the sweeps, the crossing runner and the layout plot |
+| scripts/ | the sweeps, the crossing runner, the layout plot and the datasheet's plots |
 | mk/ | the Makefile's parts: layout, rules, sweeps, crossings and mismatch runs |
 | signoff/ | the two sign-off configurations, their locked limits and the list of open items |
 | tests/ | tests of the measurement code, the sequencer's reset test and the planted faults |
-| doc/ | block documents, the crossings document, the design review table and the design-failure notes |
+| doc/ | the datasheet, block documents, the crossings document, the design review table and the design-failure notes |
