@@ -147,7 +147,8 @@ A conversion takes ten clock cycles. Each cycle starts at a rising clk edge with
 high), in which the OTA outputs are shorted, and ends with phase 2 (clk low), in which a bank
 amplifies. The comparators decide at the start of each phase 1 on the residue that the OTA holds
 at the end of the phase 2 before it, and the sequencer captures the decision at the next falling
-clk edge. Conversions follow one another without a gap.
+clk edge. The decision made at the start of cycle 1 is not used. Conversions follow one another
+without a gap.
 
 ===== =========================== ========================================= ===================
 cycle phase 1                     phase 2                                   decision at the
