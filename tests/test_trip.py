@@ -93,7 +93,9 @@ def test_garbled_raw_file_fails(tmp_path, capsys, damage):
 
 def test_garbled_case_file_fails(capsys):
     from pathlib import Path
-    assert trip.main(["--raw", str(Path(__file__).parent / "cases" / "garbled_trip.raw")]) == 1
+    path = Path(__file__).parent / "cases" / "garbled_trip.raw"
+    assert path.is_file(), "the case file must exist, or the test would pass on a missing file"
+    assert trip.main(["--raw", str(path)]) == 1
     assert "trip:" in capsys.readouterr().err
 
 
