@@ -1,0 +1,69 @@
+Real-number model
+=================
+
+The model is the residue stage in real numbers, wrapped around the sequencer's own RTL and
+compiled with Verilator. The stage (model/stage.sv) gives dhi and dlo to the sequencer, and the
+sequencer's selects drive the stage, so a slip in the select logic shows in the model as it does
+on transistors. weytrip_model.sv wires the two together. The model serves the records that are
+too long for transistors: the SNDR of a -1 dBFS sine over 4096 conversions, and DNL and INL from a
+ramp.
+
+Stage
+-----
+
+Each event follows the clock plan of the transistor circuit:
+
+============================ ==============================================================
+event                        model
+============================ ==============================================================
+clk falls, in_a asserted     bank A takes vin plus the input sampling noise (p1e falls here)
+end of phase 2 (clk rises)   the residue of this phase 2 is taken by the other bank and by
+                             both comparators, dhi = r > trip hi, dlo = r > trip lo
+phase 2 with hold            r = h v(A), the held input at the OTA's closed-loop gain h
+phase 2 otherwise            r = G v - s D VREF + Vos + n, with v the amplifying bank's charge
+============================ ==============================================================
+
+The amplifying bank is A when amp_a is asserted and B otherwise, s is +1 with dp, -1 with dn and
+0 with neither, and dp with dn together is counted as an error (select_error). The residue is
+clipped at +/-0.6 V, a little beyond the +/-0.5 V over which the gain bench measures the OTA.
+Because bank A amplifies its own held charge in cycle 2, the input is sampled once, and the hold
+output feeds only the first decision.
+
+Parameters
+----------
+
+At each corner the model takes its parameters from block runs of that corner, made by the same
+command that runs the model:
+
+=============== ================================ =========================================
+parameter       block run                        use
+=============== ================================ =========================================
+trip hi, lo     trip bench, dvcm = 0             comparator thresholds +/-125 mV plus the
+                                                 trip errors
+h               gain bench, least gain A         h = 1 / (1 + 1/(0.9 A)), hold feedback
+                                                 factor 0.9
+G, D, Vos       residue bench and its fit        stage gain, DAC step and offset
+n               noise bench (.noise) and kT/C    residue noise, see below
+=============== ================================ =========================================
+
+The trip, gain and residue runs of the SNDR model draw one sample of the kit's mismatch models,
+with the fixed seed 7, so that the figure is that of one die and G carries the spread of the
+capacitor ratio. The noise run is nominal.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the model's
+noise is an estimate. The input gets 2kT/C once, with C = 1 pF per side (Cs and Cf of bank A).
+Each residue gets the OTA's output noise in the amplify configuration, integrated by .noise over
+frequency, together with 2kT/C of the bank that samples it. Draws come from a fixed-seed
+generator in the stage, so each run repeats.
+
+SNDR and linearity
+------------------
+
+The SNDR record is 4096 conversions of a -1 dBFS sine with 401 cycles in the record, so the
+sampling is coherent and no window is used. weytrip/spectrum.py takes the SNDR as the power of
+the signal bin against that of every other bin but DC. DNL and INL come from the code histogram of
+a linear ramp of 65536 conversions that runs slightly beyond the full scale; INL is taken at code
+centres with an end-point line.
