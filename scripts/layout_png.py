@@ -18,7 +18,17 @@ def layer_properties():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
-def render(gds, png, name=None, width=WIDTH):
+def show_only(view, layers):
+    """Hides every layer whose GDS layer number is not in layers."""
+    node = view.begin_layers()
+    while not node.at_end():
+        properties = node.current().dup()
+        properties.visible = properties.source_layer in layers
+        view.set_layer_properties(node, properties)
+        node.next()
+
+
+def render(gds, png, name=None, width=WIDTH, layers=None):
     gds, png, properties = Path(gds), Path(png), layer_properties()
     for path in (gds, properties):
         if not path.is_file():
@@ -38,6 +48,8 @@ def render(gds, png, name=None, width=WIDTH):
         raise RuntimeError(f"cell {cellview.cell.name} in {gds} is empty")
 
     view.load_layer_props(str(properties))
+    if layers is not None:
+        show_only(view, layers)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
