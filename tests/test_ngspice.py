@@ -32,3 +32,17 @@ def test_measured_reads_the_last_value_and_fails_without_one():
         ngspice.measured("gain = nan\n", "gain")
     with pytest.raises(ngspice.SimulationError):
         ngspice.measured("offset = 1\n", "gain")
+
+
+def test_header_of_a_post_script_comes_from_the_deck_that_signoff_ran(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text("* run at slow\n" + HEADER + ".include cells.spice\n.subckt top a b\n")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = ngspice.signoff_header()
+    assert text.startswith("* slow\n.lib") and ".temp -40" in text and "subckt" not in text
+    (tmp_path / "run.sp").write_text("* run at slow\nvdd a 0 1\n.include cells.spice\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.signoff_header()
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.signoff_header()

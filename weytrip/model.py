@@ -45,17 +45,20 @@ class Blocks:
 
 def block_runs(run, temp, noise=True, seed=None):
     """Trip, gain, residue and, for noise, .noise runs through `run(bench, params, seed)`, which returns
-    (log, folder). With a seed the first three draw one sample of the kit's mismatch models."""
-    log, folder = run("trip", {"dvcm": 0}, seed)
-    errors = trip.errors(trip.trips(raw.read(folder / "trip.raw")))
-    log, _ = run("gain", {}, seed)
-    gain_db = ngspice.measured(log, "min_gain_db", "the gain bench")
-    _, folder = run("residue", {}, seed)
-    line = residue.fit(residue.read(folder / "residue.raw"))
-    ota_noise = None
+    (log, folder). With a seed the first three draw one sample of the kit's mismatch models.
+
+    The runs go in parallel, one ngspice thread each, because the residue run alone takes about as
+    long as the model's time budget at a corner."""
+    jobs = {"trip": ({"dvcm": 0}, seed), "gain": ({}, seed), "residue": ({}, seed)}
     if noise:
-        log, _ = run("noise", {}, None)
-        ota_noise = ngspice.measured(log, "ota_noise_uv", "the noise bench")
+        jobs["noise"] = ({}, None)
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {bench: pool.submit(run, bench, params, draw) for bench, (params, draw) in jobs.items()}
+        done = {bench: future.result() for bench, future in futures.items()}
+    errors = trip.errors(trip.trips(raw.read(done["trip"][1] / "trip.raw")))
+    gain_db = ngspice.measured(done["gain"][0], "min_gain_db", "the gain bench")
+    line = residue.fit(residue.read(done["residue"][1] / "residue.raw"))
+    ota_noise = ngspice.measured(done["noise"][0], "ota_noise_uv", "the noise bench") if noise else None
     return Blocks(temp, errors["hi"], errors["lo"], gain_db, line.gain, line.dac_step, 1e3 * line.offset, ota_noise)
 
 

@@ -75,15 +75,33 @@ def run_signoff(deck, folder, params=None, minutes=10, seed=None):
     """Run a bench deck inside a signoff command or post script, on the corner and cells that signoff gives,
     and with the kit's mismatch models drawn from the seed when one is given."""
     try:
-        header_path, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        raise SimulationError(f"{missing.args[0]} is not set, so this is no signoff run") from None
-    if not header_path.is_file() or not netlist.is_file():
-        raise SimulationError(f"signoff's header {header_path} or netlist {netlist} is missing")
-    header_text = f'.include "{header_path}"\n'
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError:
+        raise SimulationError("SIGNOFF_NETLIST is not set, so this is no signoff run") from None
+    if not netlist.is_file():
+        raise SimulationError(f"signoff's netlist {netlist} is missing")
+    header_text = signoff_header()
     if seed:
-        header_text = mismatch(header_path.read_text(), seed)
+        header_text = mismatch(header_text, seed)
     return execute(deck, folder, header_text, [netlist], params, minutes)
+
+
+def signoff_header():
+    """The corner's models and options as signoff gives them: its header file for a command, and for a
+    deck's post script the lines that it put ahead of the cells in the deck that it ran."""
+    path = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if path.is_file():
+        return path.read_text()
+    deck = Path(os.environ.get("SIGNOFF_DIR", ""), "run.sp")
+    if not deck.is_file():
+        raise SimulationError(f"signoff gave neither a header file nor a deck ({deck}) to take the corner from")
+    lines = deck.read_text().split("\n")
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    head = lines[1:ends[0]] if ends else []
+    if not head or not all(line.split()[0].lower() in ("*", ".lib", ".include", ".option", ".temp", ".param")
+                           for line in head if line.strip()):
+        raise SimulationError(f"{deck} does not begin with signoff's corner lines ahead of its cells")
+    return "\n".join(head) + "\n"
 
 
 def mismatch(header_text, seed):
