@@ -9,11 +9,19 @@ shorted in phase 1 and the residue is amplified in phase 2. outp - outn = A (inp
 Signal path
 -----------
 
-The input pair M2 and M3 (16u / 0.5u) carries 6.5 uA a side near weak inversion, which gives a gm
-of 127 uS at tt, 152 uS at slow and 112 uS at fast (operating point of the OTA with its bias
-block, outputs balanced by an ideal common-mode loop). Its drains fold into the sinks M4 to M7 (12 units, 12 uA a side), and the output
-branches carry 6 uA through the NMOS cascodes M8 and M9 and the PMOS stack M10 to M13. The tail
-M1 carries 12 uA, and every device is a whole number of the bias block's unit devices.
+The input pair M2 and M3 (32u / 1u) carries 6.5 uA a side near weak inversion, which gives a gm
+of 128 uS at tt, 154 uS at slow and 113 uS at fast (operating point of the OTA with its bias
+block, outputs balanced by an ideal common-mode loop). Its drains fold into the sinks M4 to M7
+(12 uA a side), and the output branches carry 6 uA through the NMOS cascodes M8 and M9 and the
+PMOS stack M10 to M13. The tail M1 carries 12 uA. The tail, the PMOS sources and the cascodes
+are whole numbers of the bias block's unit devices.
+
+The stage does not cancel the OTA's input offset, so the input pair and the sinks are sized for
+it. The sinks are 4u long, twice the bias block's 2u unit, at 3.2 times the area of eight and
+four units. The longer channel has the lower threshold, so their widths (16u and 8u) are chosen
+for the current of the 2u units (8.3 and 4.3 uA at tt) rather than for the unit's W/L. The sigma
+of the input offset is about 1.3 mV, from the kit's threshold mismatch and each device's gm, and
+the converter offset design notes give the estimate by device.
 
 The NMOS cascodes are gain-boosted because sg13_lv_nmos has a gm ro of only 17 to 36 at 0.2 V of
 Vds for L from 0.5u to 4u (a dc sweep of gm and gds at tt), against 50 to 1000 for sg13_lv_pmos.
@@ -25,8 +33,9 @@ output can rise to the 0.4 to 0.5 V that the cascode gate needs. fold_reference 
 replica M14 over M15, so vbnc sets the folding level rather than driving the cascode gates
 directly.
 
-C7 and C8 (0.2 pF each) load the outputs. They hold the phase margin of the hold configuration,
-where the OTA sees only the comparators, and cost about 10% of the amplify-phase crossover.
+C7 and C8 (0.39 pF each) load the outputs. They hold the phase margin of the hold configuration,
+where the OTA sees only the comparators, against the poles of the folding nodes, which the larger
+input pair and sinks load. They lower the amplify-phase crossover at tt to 4.4 MHz.
 
 Common-mode feedback
 --------------------
@@ -79,9 +88,9 @@ Devices
 device      type     W / L         ng   purpose
 =========== ======== ============= ==== ==========================================
 M1          pmos     60u / 1u      12   tail, 12 uA
-M2, M3      pmos     16u / 0.5u    4    input pair
-M4, M5      nmos     10u / 2u      8    fixed sinks, 8 uA
-M6, M7      nmos     5u / 2u       4    sinks under cmfb, 4 uA
+M2, M3      pmos     32u / 1u      8    input pair, sized for offset
+M4, M5      nmos     16u / 4u      16   fixed sinks, 8 uA, sized for offset
+M6, M7      nmos     8u / 4u       8    sinks under cmfb, 4 uA
 M8, M9      nmos     12u / 1u      6    boosted cascodes
 M10, M11    pmos     24u / 0.5u    6    PMOS cascodes
 M12, M13    pmos     30u / 1u      6    PMOS sources, 6 uA
@@ -100,7 +109,7 @@ M34 to M37  pmos,    0.5u / 0.3u   1    cmfb refresh in phase 2
             nmos
 C1, C2      cap_cmim 8u x 8u            cmfb sense, 0.1 pF
 C3, C4      cap_cmim 8u x 8u            cmfb refresh, 0.1 pF
-C7, C8      cap_cmim 11.5u x 11.5u      output compensation, 0.2 pF
+C7, C8      cap_cmim 16u x 16u          output compensation, 0.39 pF
 R1          rppd     0.5u / 2u          loop-break point
 =========== ======== ============= ==== ==========================================
 
@@ -147,37 +156,40 @@ CORNER``. Power is the average over the last cycle of the start-up bench.
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-gain.min_gain_db, 4 cycles (dB)     66.4         67.4         67.4
-gain.min_gain_db, 10 cycles (dB)    68.2         67.4         68.5
-gain at midscale (dB)               69.8         69.5         69.9
-output common mode in phase 2 (V)   0.618        0.549        0.687
-stability.diff_pm_deg (deg)         73.5 hold    68.1 hold    73.8 hold
-differential pm in amplify (deg)    91.3         97.0         89.8
-amplify crossover (MHz)             5.6          6.4          5.4
-stability.cm_pm_deg (deg)           79.3 reset   76.5 reset   79.6 reset
-reset cm crossover (MHz)            20.8         23.6         18.6
-power (uW)                          33.9         30.3         37.6
+gain.min_gain_db (dB)               69.2         68.6         69.4
+gain at midscale (dB)               70.9         70.5         71.1
+output common mode in phase 2 (V)   0.612        0.527        0.695
+stability.diff_pm_deg (deg)         73.6 hold    67.2 hold    74.0 hold
+differential pm in amplify (deg)    89.9         93.2         88.9
+amplify crossover (MHz)             4.4          5.0          4.2
+stability.cm_pm_deg (deg)           82.8 reset   81.1 reset   82.9 reset
+reset cm crossover (MHz)            7.5          7.8          6.9
+power (uW)                          33.9         30.4         37.6
 =================================== ============ ============ ============
 
+The reset common-mode crossover is a third of what it was with 2u sinks, because the gates of M6
+and M7 (64 um2 together) load cmfb behind the 0.1 pF sense caps. Its margin rose.
+
 At slow the outp stacks keep these voltages at the ends of the swing (gain bench): PMOS source
-0.115 V and PMOS cascode 0.172 V with outp at 0.79 V, NMOS sink 0.136 V and NMOS cascode 0.163 V
+0.116 V and PMOS cascode 0.188 V with outp at 0.79 V, NMOS sink 0.136 V and NMOS cascode 0.140 V
 with outp at 0.30 V.
 
 One run takes 15 s for gain, 6 s for stability and 60 s for start-up at tt.
 
-The stability bench was also run once outside CI at the crossings of the specification's ranges,
-from the deck that signoff writes with its corner lines changed: ss at 85 C and 1.08 V, ss at
--40 C and 1.32 V, ff at -40 and 85 C with 1.08 V and at -40 C with 1.32 V, sf and fs at -40 C
-with 1.08 V and at 85 C with 1.32 V, ss transistors with bcs passives at -40 C and 1.08 V, and ff
-transistors with wcs passives at 85 C and 1.32 V. The least differential margin was 66.4 deg
-(hold, ss with bcs passives) and the least common-mode margin 75.6 deg (reset, same case).
+The stability bench was also run outside CI at the nine crossings of the crossings document
+(``signoff sim mk/crossings.toml stability --corner ss_1.32_85,ff_1.08_85,ff_1.32_-40,
+sf_1.08_-40,sf_1.32_85,fs_1.08_-40,fs_1.32_85,ss_bcs_1.08_-40,ff_wcs_1.32_85``). The least
+differential margin was 65.4 deg (hold, ss transistors with bcs passives at -40 C and 1.08 V) and
+the least common-mode margin 80.9 deg (reset, same case).
 
 The gain, stability and start-up benches at all nine crossings, including ss and ff against the
-opposite passives, are in the crossings document. The gain row was missed there at ff, 1.08 V and
+opposite passives, are in the crossings document, run with the earlier sizes (input pair
+16u / 0.5u, sinks 2u long, C7 and C8 0.2 pF). The gain row was missed there at ff, 1.08 V and
 85 C (56.85 dB) while the bench read its first level after four idle cycles. With ten, the same
-crossing gives 62.02 dB, and the row gain_low_supply keeps it. The gain figures with ten idle
-cycles come from ``signoff sim mk/crossings.toml gain`` at tt, slow, fast and the nine crossings
-(schematic).
+crossing gave 62.02 dB, and the row gain_low_supply keeps it. With the present sizes that row
+gives 61.73 dB (``signoff sim signoff/weytrip.toml gain settle stability --corner tt,slow,fast``,
+schematic).
 
-Not run: mismatch, .noise, and an extracted layout. The settling of the boost doublets is judged
-only by the settle row of the MDAC.
+Not run: .noise and an extracted layout. Mismatch is run only through the converter (converter offset
+design notes, section "Codes moved by the OTA offset"). The settling of the boost doublets is judged only by the
+settle row of the MDAC.

@@ -28,37 +28,37 @@ C {lab_pin.sym} -20 -400 0 0 {name=l_m1_g lab=vbp}
 C {lab_pin.sym} 20 -430 0 0 {name=l_m1_s lab=vdda}
 C {lab_pin.sym} 20 -400 0 0 {name=l_m1_b lab=vdda}
 T {twelve source units} 40 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -280 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -280 0 0 {name=M2 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -250 0 0 {name=l_m2_d lab=foldn}
 C {lab_pin.sym} 380 -280 0 0 {name=l_m2_g lab=inp}
 C {lab_pin.sym} 420 -310 0 0 {name=l_m2_s lab=tail}
 C {lab_pin.sym} 420 -280 0 0 {name=l_m2_b lab=vdda}
-T {at least 110 uS, near weak inversion} 440 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=M3 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {at least 110 uS, near weak inversion, four times the area of 16u / 0.5u for offset} 440 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=M3 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -250 0 0 {name=l_m3_d lab=foldp}
 C {lab_pin.sym} 780 -280 0 0 {name=l_m3_g lab=inn}
 C {lab_pin.sym} 820 -310 0 0 {name=l_m3_s lab=tail}
 C {lab_pin.sym} 820 -280 0 0 {name=l_m3_b lab=vdda}
 
 T {folding sinks} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=2u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_m4_d lab=foldp}
 C {lab_pin.sym} -20 0 0 0 {name=l_m4_g lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l_m4_s lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_m4_b lab=vss}
-T {eight sink units} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=2u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight sink units of current at 3.2 times their area for offset, 16u because the 4u channel has the lower threshold} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_m5_d lab=foldn}
 C {lab_pin.sym} 380 0 0 0 {name=l_m5_g lab=vbn}
 C {lab_pin.sym} 420 30 0 0 {name=l_m5_s lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l_m5_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M6 l=2u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M6 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l_m6_d lab=foldp}
 C {lab_pin.sym} 780 0 0 0 {name=l_m6_g lab=cmfb_gate}
 C {lab_pin.sym} 820 30 0 0 {name=l_m6_s lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l_m6_b lab=vss}
-T {a third of the sink under cmfb} 840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=2u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a third of the sink under cmfb, 4u like M4} 840 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l_m7_d lab=foldn}
 C {lab_pin.sym} 1180 0 0 0 {name=l_m7_g lab=cmfb_gate}
 C {lab_pin.sym} 1220 30 0 0 {name=l_m7_s lab=vss}
@@ -258,11 +258,11 @@ C {lab_pin.sym} 2420 1030 0 0 {name=l_m37_s lab=vbn}
 C {lab_pin.sym} 2420 1000 0 0 {name=l_m37_b lab=vss}
 
 T {output compensation} 3200 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 -280 0 0 {name=C7 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 -280 0 0 {name=C7 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -310 0 0 {name=l_c7_t lab=outp}
 C {lab_pin.sym} 3200 -250 0 0 {name=l_c7_b lab=vss}
-T {0.2 pF, sets the hold margin at slow} 3240 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 -280 0 0 {name=C8 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+T {0.39 pF, sets the hold margin at slow, doubled with the larger input pair and sinks} 3240 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -280 0 0 {name=C8 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -310 0 0 {name=l_c8_t lab=outn}
 C {lab_pin.sym} 3600 -250 0 0 {name=l_c8_b lab=vss}
 
