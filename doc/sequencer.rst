@@ -233,6 +233,31 @@ detailed routing took 47 s. Five other runs of the script took 101 to 104 s wall
    The routed sequencer, Metal1 to TopMetal2 of build/flow/.../6_final.gds, drawn by ``make
    flow-png`` (scripts/flow_png.py).
 
+Verification
+------------
+
+Two testbenches check the RTL, both run by the bench logic of the sign-off configuration.
+
+The reset test (tests/logic/reset_test.sv) runs in Icarus Verilog. It holds rst_n low for three
+cycles with dhi and dlo unknown and counts every output that is still unknown after reset, then
+runs 24 cycles with reset released. It prints logic.reset_unknowns (row logic_reset).
+
+The logic bench (tests/logic/logic_bench.sv) is self-checking and runs in Verilator around the
+real-number stage of the model (model/stage.sv), which follows the sequencer's own selects. It
+converts a slow ramp of 1024 inputs over the full scale and 512 random inputs under each of seven
+threshold settings: ideal, both thresholds moved by +100 mV or -100 mV, moved apart or together
+by 100 mV, and two random settings within +/-100 mV. In cycles 1 to 9 the bench forces the illegal
+decision (dlo, dhi) = (0, 1) at random, one decision in eight, wherever the residue lies within
++/-0.2 V, where digit 0 is a correct choice. Each conversion is checked against its ideal code
+floor(256 (v/VREF + 1)) within 1 LSB and against digit_error, which must be set exactly when an
+illegal decision was forced during that conversion. dp and dn asserted together also count as a
+failure. The bench prints logic.failures, the number of failed checks (row logic_bench), over
+10752 conversions.
+
+The planted fault dac_selects_a_cycle_late (tests/faults/) starts the DAC selects one cycle late,
+so the first amplify phase runs without its reference step while the RSD sum still counts its
+digit. The logic bench catches it; with it, most conversions fail their check.
+
 Limits of these figures
 -----------------------
 
