@@ -87,8 +87,10 @@ result where it has run, and says where that test does not exist yet.
        adds the input's 2kT/C and, for each residue, the OTA's amplify-phase noise and the
        sampling bank's kT/C. The budget is 0.18 mV rms at the fast corner.
      - The sequencer follows the conversion table (bank A amplifies in cycle 2), which the
-       convert bench exercises. The model bench with its labelled noise estimate (rows sndr and
-       sndr_stretch) is not built yet and is listed in signoff/pending.
+       convert bench exercises. The noise bench gives the OTA's amplify-phase output noise, an
+       estimate from .noise (265 uV rms at tt, 302 uV at fast, OTA document). The model bench
+       that adds it up (rows sndr and sndr_stretch) is not built yet and is listed in
+       signoff/pending.
    * - 7
      - The plan's own CI items add up to 138 core-minutes. With the agreement runs, the other
        rows, fault reruns and the build, one CI run takes 25 to 34 minutes on 8 cores against

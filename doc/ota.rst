@@ -179,5 +179,47 @@ crossing gives 62.02 dB, and the row gain_low_supply keeps it. The gain figures 
 cycles come from ``signoff sim mk/crossings.toml gain`` at tt, slow, fast and the nine crossings
 (schematic).
 
-Not run: mismatch, .noise, and an extracted layout. The settling of the boost doublets is judged
-only by the settle row of the MDAC.
+Noise
+-----
+
+The noise bench (benches/noise.sp) holds the OTA and its bias block in the amplify configuration
+of the stability bench, with the MDAC's own switch sizes. Cf (0.5 pF per side) is fed back
+through its output gate, both Cs halves are on their references (digit +1), the top plates are on
+the summing nodes, and the sampling bank (1 pF per side) is on the outputs with its top plates on
+vtop. The comparators are 40 fF per output, and the top level's wires are added. Every switch is a
+transistor held on or off by a dc gate level, and the operating point is set by the ideal loops of
+the stability bench. A differential source in series with the OTA inputs gives the closed-loop
+response, whose -3 dB frequency is noise.bandwidth_mhz. This response shapes the OTA's own noise,
+and its low-frequency gain of 6.1 dB is 1/beta. noise.ota_noise_uv is the differential output
+noise integrated from 10 kHz to 10 GHz, more than 1000 times the bandwidth.
+
+The figure is an estimate. ngspice has no periodic noise analysis, so the static amplify
+configuration stands for the switched one, and noise below 10 kHz is left out. The deck selects
+the Sparse solver, because KLU breaks .noise. It also checks that the kit's poly resistors make
+their thermal noise in .noise. An rppd resistor and an ideal resistor of the same value are each
+driven alone, and noise.rppd_noise_ratio is the ratio of their integrated noise.
+
+The figures come from the schematic, from ``signoff sim signoff/weytrip.toml noise --corner
+tt,slow,fast``. The integrals up to 1 MHz and 100 MHz were read from the spectrum of the same
+deck.
+
+=================================== ============ ============ ============
+figure                              tt           slow         fast
+=================================== ============ ============ ============
+noise.ota_noise_uv (uV rms)         264.5        237.1        302.1
+noise.bandwidth_mhz (MHz)           5.40         5.97         5.20
+noise up to 1 MHz (uV rms)          102          85           129
+noise up to 100 MHz (uV rms)        227          200          262
+density at 10 kHz (nV/rtHz)         375          295          726
+density at 1 MHz (nV/rtHz)          79           65           91
+noise.rppd_noise_ratio              1.000        1.000        1.000
+=================================== ============ ============ ============
+
+A run takes about 1 s. Below 1 MHz flicker noise dominates. Above 100 MHz the density falls
+more slowly than the loop's response, because the switches' on-resistance makes noise there.
+Making the switches of either bank ten times wider lowered that part (two runs at tt outside CI).
+Part of it is the noise of the sampling bank's own switches, which the sampling bank's kT/C also
+counts.
+
+Not run: mismatch and an extracted layout. The settling of the boost doublets is judged only by
+the settle row of the MDAC.
