@@ -168,7 +168,9 @@ result where it has run, and says where that test does not exist yet.
      - medium
      - One G, D and Vos are fitted only over the inputs whose ideal residue lies within range,
        with a test in which a clipped line still gives G = 2.
-     - The residue bench and its tests, not built yet (listed in signoff/pending).
+     - The residue bench's tests (tests/test_residue.py): an ideal line over every input, clipped
+       at +/-0.55 V, gives G = 2 to 1e-6. The bench itself fits over the three ranges only and
+       gives G = 1.998 at tt (MDAC document).
    * - 14
      - At about 200 CPU-minutes a 2-core machine needs over 100 minutes against CI's 120.
      - medium

@@ -222,4 +222,127 @@ The settle bench at all nine crossings, including passives at the opposite corne
 crossings document (0.0045 mV at worst, at ff, 1.08 V, 85 C), and so is the converter with
 mismatch.
 
+Stage gain and DAC step
+-----------------------
+
+The residue bench (benches/residue.sp) measures the stage as the model describes it,
+
+    r = G v - d D VREF + Vos, with VREF = 0.5 V,
+
+where v is the differential stage input, d the digit, r the differential residue, G the stage gain
+(2 for ideal capacitors and an infinite OTA gain), D the DAC step (1 ideally) and Vos the stage
+offset. It holds the same analog core as the settle bench, with the same power-up, the input
+through 500 ohm, the clock through 50 ohm and the selects through 1 kOhm, 1 ns after each falling
+clk edge. The references come straight from the bench sources, as in the trip bench, because
+through 10 ohm with 1 pF, as in the settle bench, 2 of 10 mismatch samples at slow stopped with
+"timestep too small" at vrefp as the comparators decided. The time step is limited to 2 ns, as in
+the settle and convert benches. With 5 ns, 2 of 10 mismatch samples at tt stopped in the same way
+at ibias.
+
+The output common mode of the OTA starts about 0.37 V below its final level at fast and halves in
+each clock cycle, and it takes the OTA's gain with it. In trial runs of a six-phase chain at fast,
+a chain that started after three cycles gave a G 0.11% higher than one that started after six,
+and after four cycles 0.02%. Four cycles of sample and hold therefore come first. The fourth hold
+starts a chain of three amplify phases, in which each phase takes the previous residue as its
+input. Bank A then samples and holds a second input, and a second chain follows. The digits are
+fixed in the deck, chosen with G = 2 so that the inputs come near the edges of the digit ranges
+while staying inside them for offsets up to about 20 mV:
+
+=============== ====== ===== ===============
+clk falls (us)  bank   digit ideal input (V)
+=============== ====== ===== ===============
+5.5             A      -1    -0.14
+6.5             B      0     +0.22
+7.5             A      +1    +0.44
+9.5             A      +1    +0.14
+10.5            B      0     -0.22
+11.5            A      -1    -0.44
+=============== ====== ===== ===============
+
+Each of these amplify phases gives one point. r is outp - outn 400 ns after p2 rises, and v is the
+output that the previous phase 2 left when p2e fell, which is what the sampling bank took. For the
+first phase of a chain, v is vinp - vinn when p1e fell before the hold. The output during the hold
+is not used, because it carries the OTA offset and the held charge does not. With the hold output
+as v, the first point of each chain lay 5.6 mV off the line of the other four in a trial run of
+one mismatch sample at tt. The deck writes residue.raw with the residue, the input, p1e, p2, p2e and the
+selects hold, dp and dn, and weytrip/residue.py, the bench's post script, reads it and fits G, D
+and Vos by least squares over the points whose input lies in its digit's range:
+
+===== ==================
+digit inputs used (V)
+===== ==================
++1    0 to +0.5
+0     -0.25 to +0.25
+-1    -0.5 to 0
+===== ==================
+
+Outside these ranges the ideal residue leaves +/-0.5 V, where the OTA clips. The script fails when fewer than four points
+lie in range, when they hold one digit only, when dp and dn are both asserted in an amplify phase,
+and when the raw file is missing or cannot be read. Its tests (tests/test_residue.py) recover a
+synthetic line to 1e-6. An ideal line evaluated for every digit over the whole input range and
+clipped at +/-0.55 V still gives G = 2, while a fit over all of its points gives 1.19.
+
+========================= ============================================================
+figure                    meaning
+========================= ============================================================
+residue.gain              G
+residue.dac_step          D
+residue.offset_mv         Vos (mV)
+residue.points            points in range, used by the fit
+residue.fit_error_mv      largest distance of a point from the fitted line (mV)
+========================= ============================================================
+
+``make residue CORNER=tt`` runs the bench by hand and prints the points and the fit. The figures
+below come from ``signoff sim signoff/weytrip.toml residue --corner tt,slow,fast``, with the
+schematic blocks and the extracted comparator pair, without mismatch.
+
+=================================== ============ ============ ============
+figure                              tt           slow         fast
+=================================== ============ ============ ============
+G                                   1.99806      1.99825      1.99986
+D                                   0.99940      0.99932      0.99977
+Vos (mV)                            +0.002       +0.003       -0.015
+points                              6            6            6
+fit error (mV)                      0.075        0.067        0.240
+time per run (s)                    108          99           96
+=================================== ============ ============ ============
+
+G is 0.1% below 2 at tt and slow. At fast it is within 0.01% of 2, and the points scatter by up
+to 0.24 mV about the fitted line, against 0.075 mV at tt. The times per run are those of the run
+folders, with two other residue runs at once. A run at tt alone on one thread (``make residue
+CORNER=tt``) took 98 s, about 9 s for each of the eleven clock cycles. Six in ten time points fall
+within 100 ns after a clk edge, where the clock generator, the select latches and the comparators
+switch, and the rest are the 2 ns steps between. The first four cycles only let the common mode
+settle.
+
+.. image:: img/residue_settling.png
+
+doc/img/residue_settling.png is drawn by ``make plot-settling`` from a run at tt. It shows the
+residue of the six amplify phases against the time since p2 rose, and its distance from the
+last value of the phase (10 ns before p2e falls, or the end of the run for the last phase), with
+the read instant at 400 ns marked.
+
+Mismatch
+~~~~~~~~
+
+``make residue-mismatch`` runs the bench with 10 fixed mismatch seeds at tt and at slow (``signoff
+sim signoff/weytrip.toml residue --corner tt,slow --samples 10``) and prints each seed's fit and
+the spread. The figures come from the schematic blocks with the extracted comparator pair.
+
+======= ===== ======= ======= ======= ======= ========= ========= ==============
+corner  seeds mean G  sigma G mean D  sigma D mean Vos  sigma Vos largest fit
+                                              (mV)      (mV)      error (mV)
+======= ===== ======= ======= ======= ======= ========= ========= ==============
+tt      10    1.99776 0.00042 0.99902 0.00038 -2.10     5.03      0.59
+slow    10    1.99795 0.00043 0.99895 0.00038 -2.07     5.10      0.54
+======= ===== ======= ======= ======= ======= ========= ========= ==============
+
+Vos ranges from -11.3 to +6.5 mV at tt and from -11.4 to +6.6 mV at slow, with every point in
+range in every seed. The stage does not cancel its offset, so this spread moves the codes of a
+whole conversion, as the converter's own mismatch runs show in the crossings document. The
+scatter about the fitted line grows with the offset. In the two seeds with the largest offsets,
+the points that bank B amplifies lie on one side of the line and the first point of each chain,
+amplified from the sampled input, on the other, so the offset differs slightly between the paths
+through the stage. The 20 runs took 17 minutes with two at once.
+
 Not run: an extracted layout of the MDAC, which stays a schematic.

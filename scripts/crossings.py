@@ -276,6 +276,28 @@ def convert_mismatch(arguments):
     return 0
 
 
+def residue_mismatch(arguments):
+    if arguments.samples < 2:
+        raise Missing("a spread needs two seeds or more")
+    root = Path(arguments.runs)
+    names = ("gain", "dac_step", "offset_mv", "points", "fit_error_mv")
+    rows = [("corner", "seed", "G", "D", "Vos mV", "points", "fit error mV")]
+    spread = []
+    for corner in arguments.corners:
+        found = [[figure(folder(root, "residue", corner, seed=seed), f"residue.{name}") for name in names]
+                 for seed in range(1, arguments.samples + 1)]
+        rows += [(corner, seed, f"{gain:.5f}", f"{step:.5f}", f"{offset:+.3f}", f"{points:.0f}", f"{error:.3f}")
+                 for seed, (gain, step, offset, points, error) in enumerate(found, 1)]
+        gains, steps, offsets = ([row[index] for row in found] for index in range(3))
+        spread.append((corner, len(found), f"{statistics.fmean(gains):.5f}", f"{statistics.fmean(steps):.5f}",
+                       f"{statistics.fmean(offsets):+.3f}", f"{statistics.stdev(gains):.5f}",
+                       f"{statistics.stdev(steps):.5f}", f"{statistics.stdev(offsets):.3f}"))
+    table(rows)
+    print()
+    table([("corner", "seeds", "mean G", "mean D", "mean Vos mV", "sigma G", "sigma D", "sigma Vos mV")] + spread)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/crossings.py", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -299,6 +321,11 @@ def main(argv=None):
     one.add_argument("--samples", type=int, required=True)
     one.add_argument("--bench", default="convert")
     one.set_defaults(action=convert_mismatch)
+    one = commands.add_parser("residue", help="stage gain, DAC step and offset over mismatch seeds")
+    one.add_argument("runs")
+    one.add_argument("--corners", nargs="+", default=["tt", "slow"])
+    one.add_argument("--samples", type=int, required=True)
+    one.set_defaults(action=residue_mismatch)
     arguments = parser.parse_args(argv)
     try:
         return arguments.action(arguments)

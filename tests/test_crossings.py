@@ -46,3 +46,24 @@ def test_a_code_error_that_does_not_follow_from_the_code_fails(tmp_path):
     write_run(tmp_path, "convert", "tt", [("vin", -0.47168)], text)
     with pytest.raises(crossings.Missing, match="does not follow"):
         crossings.convert_point(tmp_path, "convert", "tt", -0.47168)
+
+
+def write_residue(root, corner, seed, gain, step, offset, fit=True):
+    text = f"gain = {gain}\ndac_step = {step}\noffset_mv = {offset}\npoints = 6\nfit_error_mv = 0.1\n"
+    run = write_run(root, "residue", corner, [], "", seed)
+    (run / "post.log").write_text(text if fit else "residue: ngspice failed\n")
+
+
+def test_residue_spread_is_the_mean_and_sample_sigma(tmp_path, capsys):
+    for seed, (gain, step, offset) in enumerate([(1.997, 0.998, -2.0), (1.998, 0.999, 0.0), (1.999, 1.000, 5.0)], 1):
+        write_residue(tmp_path, "slow", seed, gain, step, offset)
+    assert crossings.main(["residue", str(tmp_path), "--corners", "slow", "--samples", "3"]) == 0
+    summary = capsys.readouterr().out.strip().splitlines()[-1].split()
+    assert summary == ["slow", "3", "1.99800", "0.99900", "+1.000", "0.00100", "0.00100", "3.606"]
+
+
+def test_residue_spread_fails_on_a_run_without_its_fit(tmp_path, capsys):
+    write_residue(tmp_path, "tt", 1, 1.998, 0.999, 0.5)
+    write_residue(tmp_path, "tt", 2, 1.998, 0.999, 0.5, fit=False)
+    assert crossings.main(["residue", str(tmp_path), "--corners", "tt", "--samples", "2"]) == 1
+    assert "residue.gain was not printed" in capsys.readouterr().err

@@ -142,6 +142,9 @@ comparator pair sets, and the row digit_error_tt reads it.
 | `make crossings` | every block bench at the crossings of the specification's ranges, and convert at the three worst (doc/crossings.rst) |
 | `make mismatch-clock` | clock_order with fixed-seed mismatch at fast and at ff, 1.32 V, -40 C |
 | `make mismatch-convert` | convert with 3 fixed seeds at tt and slow, all 8 inputs |
+| `make residue CORNER=tt` | runs the residue bench and prints its points and the fitted stage gain, DAC step and offset |
+| `make residue-mismatch` | the residue bench with 10 fixed seeds at tt and slow, and the mean and sigma of G, D and Vos |
+| `make plot-settling` | runs the residue bench at tt and draws doc/img/residue_settling.png |
 | `make reltol` | convert at every corner and input with reltol 1e-3 and 1e-4, and compares the codes |
 | `make sndr` | not built yet: the real-number model does not exist, so it says so and exits non-zero |
 | `make ratio-sweep` | trip points over W6/W5, temperature and process (schematic) |
@@ -167,7 +170,7 @@ The other tools come from the design machine: ngspice 45 with the kit's OSDI mod
 Magic (the drawing script), Verilator 5, Icarus Verilog, and the IHP SG13G2 PDK under PDK_ROOT.
 Inside `signoff run`, KLayout runs the kit's DRC deck, Magic extracts and netgen compares for
 LVS. The Python packages in requirements.txt include KLayout's, which reads the GDS for the
-rule measure and the plot.
+rule measure and the layout plot, and matplotlib, which draws the settling plot.
 
 ## Layout of the repository
 
@@ -178,8 +181,8 @@ rule measure and the plot.
 | spice/ | the top level weytrip, hand-written SPICE |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |
-| weytrip/ | Python measurement code (trip-point extractor, convert runner, raw reader, rule measure) |
-| scripts/ | the sweeps, the crossing runner and the layout plot |
+| weytrip/ | Python measurement code (trip-point extractor, convert runner, residue fit, raw reader, rule measure) |
+| scripts/ | the sweeps, the crossing runner, the layout plot and the settling plot |
 | mk/ | the Makefile's parts: layout, rules, sweeps, crossings and mismatch runs |
 | signoff/ | the two sign-off configurations, their locked limits and the list of open items |
 | tests/ | tests of the measurement code, the sequencer's reset test and the planted faults |
