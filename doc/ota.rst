@@ -190,6 +190,44 @@ crossing gave 62.02 dB, and the row gain_low_supply keeps it. With the present s
 gives 61.73 dB (``signoff sim signoff/weytrip.toml gain settle stability --corner tt,slow,fast``,
 schematic).
 
-Not run: .noise and an extracted layout. Mismatch is run only through the converter (converter offset
-design notes, section "Codes moved by the OTA offset"). The settling of the boost doublets is judged only by the
-settle row of the MDAC.
+Noise
+-----
+
+The noise bench (benches/noise.sp) holds the OTA and its bias block in the amplify configuration
+of the stability bench, with the MDAC's own switch sizes. Cf (0.5 pF per side) is fed back
+through its output gate, both Cs halves are on their references (digit +1), the top plates are on
+the summing nodes, and the sampling bank (1 pF per side) is on the outputs with its top plates on
+vtop. The comparators are 40 fF per output, and the top level's wires are added. Every switch is a
+transistor held on or off by a dc gate level, and the operating point is set by the ideal loops of
+the stability bench. A differential source in series with the OTA inputs gives the closed-loop
+response, whose -3 dB frequency is noise.bandwidth_mhz. This response shapes the OTA's own noise,
+and its low-frequency gain of 6.1 dB is 1/beta. noise.ota_noise_uv is the differential output
+noise integrated from 10 kHz to 10 GHz, more than 1000 times the bandwidth.
+
+The figure is an estimate. ngspice has no periodic noise analysis, so the static amplify
+configuration stands for the switched one, and noise below 10 kHz is left out. The deck selects
+the Sparse solver, because KLU breaks .noise. It also checks that the kit's poly resistors make
+their thermal noise in .noise. An rppd resistor and an ideal resistor of the same value are each
+driven alone, and noise.rppd_noise_ratio is the ratio of their integrated noise.
+
+The figures come from the schematic with the present sizes, from ``signoff sim
+signoff/weytrip.toml noise --corner tt,slow,fast``.
+
+=================================== ============ ============ ============
+figure                              tt           slow         fast
+=================================== ============ ============ ============
+noise.ota_noise_uv (uV rms)         241.8        212.7        280.9
+noise.bandwidth_mhz (MHz)           4.33         4.86         4.12
+noise.rppd_noise_ratio              1.000        1.000        1.000
+=================================== ============ ============ ============
+
+A run takes about 1 s. With the earlier sizes (input pair 16u / 0.5u, C7 and C8 0.2 pF) the
+spectrum of the same deck showed flicker noise dominating below 1 MHz, and above 100 MHz a
+density that falls more slowly than the loop's response, because the switches' on-resistance
+makes noise there. Making the switches of either bank ten times wider lowered that part (two runs
+at tt outside CI). Part of it is the noise of the sampling bank's own switches, which the
+sampling bank's kT/C also counts, so the model's noise estimate counts it twice.
+
+Not run: an extracted layout. Mismatch is run only through the converter (converter offset
+design notes, section "Codes moved by the OTA offset"). The settling of the boost doublets is
+judged only by the settle row of the MDAC.

@@ -54,8 +54,8 @@ def residue_bench(phases, vdd=1.2, step=5e-9, settling=20e-9, elsewhere=0.3):
     took, (hold, digit, output, input). clk rises at the start of each cycle, p1e falls just
     before clk falls 0.5 us into it, the selects follow clk by 1 ns, p2 rises 4 ns after clk and the
     output settles to the phase's value, p2e falls as clk rises and p2 3 ns later, and the output is
-    reset to zero in phase 1. The input carries a hold's value through the phase 1 before it and
-    the value elsewhere at other times.
+    reset to zero in phase 1. The input carries a hold's value through the phase 1 before it, and
+    the level elsewhere at other times.
     """
     time = np.arange(0, (len(phases) + 0.52) * 1e-6, step)
     residue, phase2, early, hold, dp, dn = (np.zeros_like(time) for _ in range(6))

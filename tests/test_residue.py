@@ -70,7 +70,7 @@ def test_the_clipped_points_would_pull_the_gain_down(tmp_path):
     found = residue.read(written(tmp_path, hold_and_amplify(line(clip=0.55), WHOLE_RANGE)))
     design = np.array([[point.volts, -point.digit * residue.VREF, 1.0] for point in found])
     gain = np.linalg.lstsq(design, [point.residue for point in found], rcond=None)[0][0]
-    assert gain < 1.5
+    assert gain == pytest.approx(1.19, abs=0.01)
 
 
 def test_swapped_digit_sign_gives_a_wrong_step_or_fails(tmp_path):
@@ -169,7 +169,7 @@ def test_garbled_raw_file_fails(tmp_path, capsys, damage):
 
 
 def test_garbled_case_file_fails(capsys):
-    path = CASES / "garbled_residue.raw"
+    path = CASES / "garbled_residue.txt"
     assert path.is_file()
     assert residue.main(["--raw", str(path)]) == 1
     assert "garbled value" in capsys.readouterr().err
