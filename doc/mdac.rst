@@ -345,4 +345,36 @@ the points that bank B amplifies lie on one side of the line and the first point
 amplified from the sampled input, on the other, so the offset differs slightly between the paths
 through the stage. The 20 runs took 17 minutes with two at once.
 
+Limits of G and D
+~~~~~~~~~~~~~~~~~
+
+The rows residue_gain and residue_dac_step hold G from 1.99 to 2.01 and D from 0.995 to 1.005 at
+every corner. Both limits come from the SNDR budget, through the real-number model (model
+document). ``make stage-budget NOISE_INPUT_UV=99.45 NOISE_RESIDUE_UV=298`` runs the model on the
+-1 dBFS sine with ideal comparators and no offset, with the noise estimate of the fast corner (the
+largest of the three, from the model bench), and moves G or D alone. Each value runs with three
+noise seeds, and the least SNDR is given:
+
+===== ============ ===== ============
+G     SNDR (dB)    D     SNDR (dB)
+===== ============ ===== ============
+1.980 49.93        0.980 54.52
+1.985 51.31        0.990 54.52
+1.990 52.68        0.995 54.41
+1.995 53.90        1.000 54.41
+2.000 54.41        1.005 54.39
+2.005 53.98        1.010 54.34
+2.010 52.74        1.020 54.24
+2.015 51.13
+2.020 49.61
+===== ============ ===== ============
+
+A stage gain away from 2 bends the transfer curve at every major transition, and the SNDR falls
+by about 1.5 dB for each further 0.25% once G is 0.5% off. At G = 1.99 and 2.01 the model gives
+52.7 dB, which leaves 0.7 dB of the specification's 52 dB for the comparators' trip errors, the
+stage offset and the error of the noise estimate. D scales the converter's full scale rather than
+bending the curve, so the SNDR moves by less than 0.3 dB over +/-2%. Its limit comes from the
+full scale instead: a D off by 0.5% moves the code of the largest input of the convert rows
+(0.456 V) by 1.2 LSB, within their 2 LSB.
+
 Not run: an extracted layout of the MDAC, which stays a schematic.

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -23,7 +24,9 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=sorted(model.ngspice.CORNERS))
     options = parser.parse_args(argv)
     corners = options.corner or ["tt", "ss", "ff"]
-    results = {process: model.corner_run(process, options.folder) for process in corners}
+    with ThreadPoolExecutor(len(corners)) as pool:
+        runs = pool.map(lambda process: model.corner_run(process, options.folder), corners)
+        results = dict(zip(corners, runs))
     worst = min(results, key=lambda process: results[process][3])
     blocks, values, rows, sndr = results[worst]
     for process, result in results.items():

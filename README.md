@@ -133,7 +133,7 @@ comparator pair sets, and the row digit_error_tt reads it.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the five leaf schematics (build/netlist), builds the sequencer's d_cosim library and draws the comparator pair (build/layout/cmp_pair.gds) |
+| `make` | netlists the five leaf schematics (build/netlist), builds the sequencer's d_cosim library, draws the comparator pair (build/layout/cmp_pair.gds) and compiles the model and the logic bench with Verilator (build/model) |
 | `make layout` | runs layout/cmp_pair.tcl in Magic and writes build/layout/cmp_pair.gds |
 | `make rules` | the project's own measure of LU.b and of the space beside wide lines on the drawn comparator |
 | `make layout-png` | renders doc/img/cmp_pair_layout.png from the GDS |
@@ -146,7 +146,11 @@ comparator pair sets, and the row digit_error_tt reads it.
 | `make residue-mismatch` | the residue bench with 10 fixed seeds at tt and slow, and the mean and sigma of G, D and Vos |
 | `make plot-settling` | runs the residue bench at tt and draws doc/img/residue_settling.png |
 | `make reltol` | convert at every corner and input with reltol 1e-3 and 1e-4, and compares the codes |
-| `make sndr` | not built yet: the real-number model does not exist, so it says so and exits non-zero |
+| `make sndr` | runs the trip, gain, residue and noise decks at tt, ss and ff and the model on the -1 dBFS sine at each, and prints the SNDR of each corner, the worst, and the parameters used |
+| `make model-plots` | the same runs, then doc/img/model_spectrum.png at the worst corner and doc/img/model_linearity.png (DNL and INL from a ramp) |
+| `make stage-budget` | the model's SNDR against the stage gain G and the DAC step D, for the limits of the residue rows (mdac document) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow (scripts/flow.py), with its slack at both corners and its violations |
+| `make flow-png` | renders doc/img/sequencer_layout.png from the routed sequencer |
 | `make ratio-sweep` | trip points over W6/W5, temperature and process (schematic) |
 | `make trip-temperature` | trip points of the extracted comparator pair from -40 to 85 C at tt, ss, ff, sf and fs, 1.2 V, and doc/img/trip_temperature.png |
 | `make conversion-timing` | one convert run at tt, about 3 minutes, drawn as doc/img/conversion_timing.png for the datasheet |
