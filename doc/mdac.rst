@@ -293,27 +293,28 @@ residue.fit_error_mv      largest distance of a point from the fitted line (mV)
 ========================= ============================================================
 
 ``make residue CORNER=tt`` runs the bench by hand and prints the points and the fit. The figures
-below come from ``signoff sim signoff/weytrip.toml residue --corner tt,slow,fast``, with the
-schematic blocks and the extracted comparator pair, without mismatch.
+below come from ``signoff sim signoff/weytrip.toml model residue --corner tt,slow,fast -j 6``,
+with the schematic blocks at their present sizes and the extracted comparator pair, without
+mismatch.
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-G                                   1.99806      1.99825      1.99986
-D                                   0.99940      0.99932      0.99977
-Vos (mV)                            +0.002       +0.003       -0.015
+G                                   1.9979       1.9981       2.0010
+D                                   0.99938      0.99932      1.0002
+Vos (mV)                            +0.003       -0.002       -0.022
 points                              6            6            6
-fit error (mV)                      0.075        0.067        0.240
-time per run (s)                    108          99           96
+fit error (mV)                      0.090        0.089        0.247
+time per run (s)                    101          104          102
 =================================== ============ ============ ============
 
-G is 0.1% below 2 at tt and slow. At fast it is within 0.01% of 2, and the points scatter by up
-to 0.24 mV about the fitted line, against 0.075 mV at tt. The times per run are those of the run
-folders, with two other residue runs at once. A run at tt alone on one thread (``make residue
-CORNER=tt``) took 98 s, about 9 s for each of the eleven clock cycles. Six in ten time points fall
-within 100 ns after a clk edge, where the clock generator, the select latches and the comparators
-switch, and the rest are the 2 ns steps between. The first four cycles only let the common mode
-settle.
+G is 0.1% below 2 at tt and slow. At fast it is 0.05% above 2, and the points scatter by up to
+0.25 mV about the fitted line, against 0.09 mV at tt. The times per run are those of the run
+folders, with the model's runs beside them. A run at tt alone on one thread (``make residue
+CORNER=tt``, with the earlier OTA sizes) took 98 s, about 9 s for each of the eleven clock cycles.
+Six in ten time points fall within 100 ns after a clk edge, where the clock generator, the select
+latches and the comparators switch, and the rest are the 2 ns steps between. The first four
+cycles only let the common mode settle.
 
 .. image:: img/residue_settling.png
 
@@ -327,23 +328,31 @@ Mismatch
 
 ``make residue-mismatch`` runs the bench with 10 fixed mismatch seeds at tt and at slow (``signoff
 sim signoff/weytrip.toml residue --corner tt,slow --samples 10``) and prints each seed's fit and
-the spread. The figures come from the schematic blocks with the extracted comparator pair.
+the spread. The figures come from the schematic blocks at their present sizes with the extracted
+comparator pair.
 
 ======= ===== ======= ======= ======= ======= ========= ========= ==============
 corner  seeds mean G  sigma G mean D  sigma D mean Vos  sigma Vos largest fit
                                               (mV)      (mV)      error (mV)
 ======= ===== ======= ======= ======= ======= ========= ========= ==============
-tt      10    1.99776 0.00042 0.99902 0.00038 -2.10     5.03      0.59
-slow    10    1.99795 0.00043 0.99895 0.00038 -2.07     5.10      0.54
+tt      10    1.99764 0.00044 0.99900 0.00039 -1.56     3.34      0.91
+slow    8     1.99791 0.00050 0.99900 0.00042 -1.30     3.60      0.80
 ======= ===== ======= ======= ======= ======= ========= ========= ==============
 
-Vos ranges from -11.3 to +6.5 mV at tt and from -11.4 to +6.6 mV at slow, with every point in
-range in every seed. The stage does not cancel its offset, so this spread moves the codes of a
-whole conversion, as the converter's own mismatch runs show in the crossings document. The
-scatter about the fitted line grows with the offset. In the two seeds with the largest offsets,
-the points that bank B amplifies lie on one side of the line and the first point of each chain,
-amplified from the sampled input, on the other, so the offset differs slightly between the paths
-through the stage. The 20 runs took 17 minutes with two at once.
+At slow, seeds 4 and 6 stopped with "timestep too small" at ibias, 6.0 us into the run, so the
+target's table step failed and the slow line above is taken from the other eight seeds' post
+logs. With the earlier OTA sizes all 20 runs finished (sigma G 0.00042 and 0.00043, sigma Vos
+5.03 and 5.10 mV). The bench's robustness under mismatch at slow is therefore not settled. The
+nominal runs and the model's fixed draw (seed 7, the same draw as seed 7 here) finish at every
+corner.
+
+Vos ranges from -7.2 to +3.8 mV at tt and from -6.8 to +3.5 mV at slow, with every point in range
+in every seed that finished. The stage does not cancel its offset, so this spread moves the codes
+of a whole conversion (converter offset design notes). The scatter about the fitted line grows
+with the offset. With the earlier sizes, in the two seeds with the largest offsets, the points
+that bank B amplifies lay on one side of the line and the first point of each chain, amplified
+from the sampled input, on the other, so the offset differs slightly between the paths through
+the stage. The 22 runs (two of them nominal) took 7.7 minutes with six at once.
 
 Limits of G and D
 ~~~~~~~~~~~~~~~~~

@@ -67,3 +67,36 @@ sampling is coherent and no window is used. weytrip/spectrum.py takes the SNDR a
 the signal bin against that of every other bin but DC. DNL and INL come from the code histogram of
 a linear ramp of 65536 conversions that runs slightly beyond the full scale; INL is taken at code
 centres with an end-point line.
+
+Agreement with the transistors
+------------------------------
+
+The convert bench's post script (weytrip/agree.py) compares the model with the transistors at
+the typical corner. After each convert run at tt without mismatch it runs the trip, gain and
+residue decks on the same corner and cells, nominal and in parallel, feeds the model their
+figures with no noise, converts the same DC input, and prints convert.model_diff_lsb, the
+difference between the two codes (row agree). The stage does not cancel the OTA offset, so each
+mV of stage offset moves the codes by about one LSB, and a model fed from another mismatch draw
+than the transistors would disagree for that reason alone. At other corners and in the mismatch
+runs the script prints no figure and says why.
+
+Commands
+--------
+
+===================== ==========================================================================
+command               what it does
+===================== ==========================================================================
+``make model``        compiles the model bench (model/model_bench.sv) and the logic bench with
+                      Verilator into build/model
+``make sndr``         block runs and the model at tt, ss and ff (each at its own supply and
+                      temperature), the SNDR of each corner, the worst, and the parameters used
+``make model-plots``  the same, then the spectrum at the worst corner and DNL and INL from a ramp
+``make stage-budget`` SNDR against G and D alone, for the limits of the residue rows
+===================== ==========================================================================
+
+The model bench takes its parameters as plusargs (+gain, +dac_step, +offset, +hold_gain,
++threshold_hi, +threshold_lo, +noise_input, +noise_residue, all in volts or as ratios) and writes
+one line a conversion (input, code, digit_error). +dc converts a DC input, +ramp a ramp of
++amplitude, and the default is the sine. The tests of weytrip/model.py and weytrip/spectrum.py
+check the ideal quantiser's SNDR, a known noise power, a -40 dBc harmonic, the DC codes of an
+ideal stage, and that a stage gain error and a DAC step error move the results.

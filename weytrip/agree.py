@@ -4,6 +4,10 @@ At the typical corner without mismatch the trip, gain and residue decks run on t
 cells, and the model converts the same DC input with their figures and no noise. Elsewhere the
 script prints no figure, because a model fed from another draw than the transistors would disagree
 for that reason alone.
+
+A block run or a model run that fails leaves model_diff_lsb unprinted, so the row agree has no
+value and fails, while the convert deck's own figures stand. The script exits non-zero only when
+the convert run itself cannot be read.
 """
 
 import os
@@ -21,6 +25,10 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         volts = float(os.environ["SIGNOFF_VIN"])
         code = round(ngspice.measured((folder / "run.log").read_text(), "code_read", "the convert bench"))
+    except (KeyError, ValueError, OSError, ngspice.SimulationError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+    try:
         blocks = model.block_runs(model.signoff_runner(folder / "agree"), float(os.environ["SIGNOFF_TEMP"]), noise=False)
         rows = model.simulate(model.plusargs(blocks, noise=False), folder / "agree" / "model", dc=volts, samples=1)
         model_code = int(rows[0, 1])
@@ -32,8 +40,7 @@ def main():
         print(f"model_diff_lsb = {abs(model_code - code)}")
     except (KeyError, ValueError, OSError, model.ModelError, ngspice.SimulationError, raw.RawError, trip.TripError,
             residue.ResidueError, spectrum.SpectrumError) as error:
-        print(f"agree: {error}", file=sys.stderr)
-        return 1
+        print(f"agreement not measured: {error}")
     return 0
 
 
