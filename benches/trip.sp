@@ -74,7 +74,7 @@ let pause = 640e-9
 stop when time ge $&pause
 
 * Each search starts at its expected trip and steps outward by 7.5 mV, doubling, until the
-* decision changes. Bisection then closes the bracket to 0.94 mV or less. The upper search
+* decision changes. Bisection then closes the bracket to 1.9 mV or less. The upper search
 * starts at +VREF/4, and the lower one at the negated upper trip, since process and temperature
 * move both trips outward or inward together.
 let side = 1
@@ -114,7 +114,7 @@ while cycle < limit
 
   let closed = 0
   if have_above and have_below
-    if above - below < 0.95e-3
+    if above - below < 1.9e-3
       let closed = 1
     else
       let vd = (above + below)/2

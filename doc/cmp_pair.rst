@@ -218,7 +218,10 @@ the mismatch samples.
 
 The trip bench searches each comparator in turn. A search starts at its expected trip (+125 mV
 for hi, the negated hi trip for lo) and steps outward by 7.5 mV, doubling, until the decision
-changes, then bisects to a bracket of 0.94 mV. A search that passes the full scale stops. The
+changes, then bisects to a bracket of 1.9 mV or less. A search that passes the full scale stops.
+The bracket was 0.94 mV in the runs of the tables below; it was widened to save one decision a
+search, about a tenth of the bench's CI time, since a centre within +/-0.94 mV of the boundary
+adds under 0.6 mV rms to a trip spread of several mV. The
 bench writes one plot a decision (time, lat, inp, inn, dhi, dlo) to trip.raw, which
 ``python3 -m weytrip.trip`` reads. It also prints the drain voltage of M5 and M6 of each
 comparator 1 ns after lat rises in the last decision of its search. Vds - Vdsat, which the first
@@ -347,7 +350,8 @@ temp   tt                 ss                 ff                 sf              
 85     +127.40 / -127.61  +132.07 / -132.39  +129.03 / -129.14  +133.02 / -134.23  +121.72 / -121.88
 ====== ================== ================== ================== ================== ==================
 
-Each figure is the centre of a bracket of 0.94 mV or less, which is why tt gives the same upper
+Each figure is the centre of a bracket of 0.94 mV or less (the bench's bracket when this table was
+made), which is why tt gives the same upper
 trip at -40 and -10 C. The tt point at 27 C is the extracted figure of the table above. The
 largest error from +/-125 mV is -15.4 mV (hi at ff, -40 C). Every process drifts outward as the
 temperature rises, by 3.8 mV at ss and 19.4 mV at ff from -40 to 85 C, so the spread between

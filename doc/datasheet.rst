@@ -484,17 +484,22 @@ trip-temperature``.
 
 .. image:: img/residue_settling.png
 
-Residue against its final value through the amplify phase after a full-scale step, from the
-schematic with the extracted comparator pair.
+Residue of the six amplify phases of the residue bench at tt against the time since p2 rose, and
+its distance from the value at the end of the phase, with the read instant at 400 ns marked. From
+``make plot-settling`` (scripts/plot_settling.py), on the schematic with the extracted comparator
+pair.
 
 .. image:: img/model_spectrum.png
 
-Output spectrum of the model for a -1 dBFS sine at the worst corner, from the model, whose noise is
-an estimate from .noise.
+Output spectrum of the model for a -1 dBFS sine of 4096 conversions at the worst of the three
+corners (ff), from ``make model-plots`` (scripts/plot_model.py). The model's noise is an estimate
+from .noise and kT/C.
 
 .. image:: img/model_linearity.png
 
-DNL and INL of the model.
+DNL and INL of the model at the same corner, from the code histogram of a ramp of 65536
+conversions with the estimated noise, from the same command: DNL from -0.08 to +0.10 LSB and INL
+from -0.09 to +0.15 LSB.
 
 .. image:: img/cmp_pair_layout.png
 
@@ -503,8 +508,5 @@ layout-png``.
 
 .. image:: img/sequencer_layout.png
 
-The sequencer routed on sg13g2_stdcell by the kit's stock OpenROAD flow.
-
-The residue settling plot, the model's spectrum and linearity and the sequencer layout come from
-the residue bench, the model and the flow, which are not yet in this tree, so those four images are
-not yet made.
+The sequencer routed on sg13g2_stdcell by the kit's stock OpenROAD flow (Metal1 to TopMetal2),
+from ``make flow-png``.

@@ -88,9 +88,10 @@ result where it has run, and says where that test does not exist yet.
        sampling bank's kT/C. The budget is 0.18 mV rms at the fast corner.
      - The sequencer follows the conversion table (bank A amplifies in cycle 2), which the
        convert bench exercises. The noise bench gives the OTA's amplify-phase output noise, an
-       estimate from .noise (265 uV rms at tt, 302 uV at fast, OTA document). The model bench
-       that adds it up (rows sndr and sndr_stretch) is not built yet and is listed in
-       signoff/pending.
+       estimate from .noise (242 uV rms at tt, 281 uV at fast, OTA document). The model bench
+       adds the input's 2kT/C once and, for each residue, that noise with the sampling bank's
+       2kT/C, and says that the figure is an estimate (rows sndr and sndr_stretch, model
+       document).
    * - 7
      - The plan's own CI items add up to 138 core-minutes. With the agreement runs, the other
        rows, fault reruns and the build, one CI run takes 25 to 34 minutes on 8 cores against
@@ -118,7 +119,9 @@ result where it has run, and says where that test does not exist yet.
      - Row clock_order (bench clkgen) checks the clock generator's windows at every corner.
        The convert bench runs the co-simulated sequencer at the edges of those windows, with
        its capture 1 ns after clk falls and its selects at half swing about 2 ns after it. The
-       flow and its port constraints are not built yet and are listed in signoff/pending.
+       flow's SDC (flow/sequencer.sdc) carries both windows, and the routed sequencer has
+       1.04 ns of slack on the select outputs at its slow corner and 0.98 ns of hold slack on
+       dhi and dlo at its fast corner (sequencer document, ``make flow``).
    * - 9
      - Once the layout, the model and the flow land, the CI run grows by about 40 core-minutes
        (model, agreement runs in the tt convert runs and their fault reruns, layout checks and
@@ -152,16 +155,20 @@ result where it has run, and says where that test does not exist yet.
      - medium
      - The agreement uses nominal block runs at tt, the same DC input and no model noise. The
        capacitor-ratio spread goes into the SNDR model only.
-     - Row agree, not built yet (the model is listed in signoff/pending). The offset itself
-       is measured: 3 seeds move every code by 2 to 4 LSB at tt and slow (row
-       convert_mismatch, listed as unmet).
+     - Row agree: after each convert run at tt without mismatch, weytrip/agree.py runs the
+       trip, gain and residue decks nominally on the same corner and cells and the model at the
+       same input without noise (model document). The mismatch runs print no agreement figure.
+       The offset itself is row convert_mismatch, which the enlarged OTA input pair and sinks
+       now meet (converter offset design notes).
    * - 12
      - A model that takes its DAC term from its own thresholds never reads the sequencer's
        selects, so a swapped dp and dn or a wrong bank order leaves logic.failures at 0.
      - medium
      - The model's stage follows the RTL's dp, dn, amp_a, in_a and hold, flags dp and dn
        together, and the logic bench forces some illegal (0, 1) digits.
-     - Row logic_bench and its planted fault, not built yet (listed in signoff/pending).
+     - Row logic_bench (tests/logic/logic_bench.sv around model/stage.sv, 10752 conversions
+       with thresholds moved by up to 100 mV and forced (0, 1) decisions, sequencer document)
+       and the planted fault dac_selects_a_cycle_late, aimed at it.
    * - 13
      - Fitting r = 2v - d VREF over every input puts half the points beyond the OTA's range and
        returns a stage gain near 1.2.
