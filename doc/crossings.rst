@@ -10,7 +10,9 @@ looser simulator tolerance for the convert bench. They run outside CI.
 
 Every figure here comes from the schematic, run before the comparator pair was drawn, with the
 pair's estimated wire loads already removed. None comes from an extracted layout or from the
-model.
+model. The runs also predate the OTA's larger input pair and sinks (OTA document); with the present
+sizes only the stability bench was repeated at all nine crossings, and the other block benches at
+the sign-off corners (converter offset design notes).
 
 Crossings
 ---------
@@ -300,7 +302,9 @@ transfer curve (an offset of up to about 8 mV at the input) rather than bending 
 nodes are reset to vtop, so the stage does not cancel the OTA's offset. Three seeds give no useful
 sigma, and the convert rows are judged only without mismatch, but with mismatch the converter does
 not keep its codes within 2 LSB. This is kept as the row convert_mismatch (3 seeds at tt, one
-mid-scale input), which CI runs and which stays unmet, listed in signoff/pending. Power moves by
+mid-scale input), which CI runs. These runs used the earlier OTA sizes. The OTA's input pair and
+sinks were enlarged afterwards, and the row is now met (converter offset design notes); the
+crossings and the mismatch runs of this document were not repeated with the present sizes. Power moves by
 2.4 uW at tt and 2.6 uW at slow between seeds. Each
 run took 171 s at tt and 174 s at slow on average, with four runs at once.
 

@@ -207,13 +207,12 @@ which gives code 404, the ideal code.
 Electrical characteristics
 --------------------------
 
-The measured figures are taken from the README's Results section, which gives those of the
-sign-off reports of one run of ``bash .ci/run`` on a clean clone of commit e806568 (the CI run
-below). The run column names the bench of that run. convert_midscale_tt is taken from the same
-run's report, because the README gives it together with convert_tt. The rows of the model, the
-sequencer's flow and the residue stage have no bench yet, so they are not yet measured. Limits are
-the specification's, apart from the project's own rows (gain_low_supply, clock_order,
-convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
+The figures are those of the sign-off reports of one run of ``bash .ci/run`` on a clean clone of
+commit ac7acb6 (the README's results come from the same run). The run column names the bench of
+that run. Limits are the specification's, apart from the project's own rows (gain_low_supply,
+clock_order, convert_mismatch, convert_midscale_tt, digit_error_tt, digit_error, residue_gain
+and residue_dac_step). The flow rows have no corner of their own: the flow times its slow and fast
+corners in one run, and the figure stands in the tt column.
 
 .. list-table::
    :header-rows: 1
@@ -231,19 +230,19 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      - upper trip error from +125 mV, abs(mean) + 3 sigma over 40 seeds, worst of dvcm = -0.1,
        0, +0.1 V (mV)
      - 60
-     - 21.3
-     - 24.5
+     - 21.6
+     - 24.6
      - 19.1
      - extracted layout
-     - CI run, trip
+     - trip
    * - trip_lo
      - lower trip error from -125 mV, as trip_hi (mV)
      - 60
-     - 19.7
-     - 23.0
      - 19.4
+     - 23.3
+     - 19.2
      - extracted layout
-     - CI run, trip
+     - trip
    * - decision
      - lat to output, 5 mV beyond the trip, 20 fF (ns)
      - 3
@@ -251,47 +250,47 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      - 2.49
      -
      - extracted layout
-     - CI run, decision (both configurations)
+     - decision (both configurations)
    * - gain
      - least OTA DC gain over +/-0.5 V (dB)
      - 60 min
-     - 68.2
-     - 67.4
-     - 68.5
+     - 69.2
+     - 68.6
+     - 69.4
      - schematic
-     - CI run, gain
+     - gain
    * - gain_low_supply
      - the same at ff, 1.08 V, 85 C, in the fast column (dB)
      - 60 min
      -
      -
-     - 62.0
+     - 61.7
      - schematic
-     - CI run, gain
+     - gain
    * - settle
      - residue error 400 ns into amplify, full-scale step (mV)
      - 1
-     - 0.0003
-     - 0.0001
-     - 0.0057
+     - 0.0027
+     - 0.0006
+     - 0.0005
      - schematic, extracted cmp_pair
-     - CI run, settle
+     - settle
    * - stability_diff
      - worst differential phase margin of hold, amplify and reset (deg)
      - 60 min
-     - 73.5
-     - 68.1
-     - 73.8
+     - 73.6
+     - 67.2
+     - 74.0
      - schematic
-     - CI run, stability
+     - stability
    * - stability_cm
      - worst common-mode phase margin (deg)
      - 45 min
-     - 79.3
-     - 76.5
-     - 79.6
+     - 82.8
+     - 81.1
+     - 82.9
      - schematic
-     - CI run, stability
+     - stability
    * - startup
      - end of the supply ramp to every bias within 2% (us)
      - 10
@@ -299,7 +298,7 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      - 1.49
      - 1.49
      - schematic, extracted cmp_pair
-     - CI run, startup
+     - startup
    * - clock_order
      - least margin of the clock generator's edge order (ns)
      - 0 min
@@ -307,15 +306,15 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      - 1.40
      - 0.56
      - schematic, extracted cmp_pair
-     - CI run, clkgen
+     - clkgen
    * - convert_tt, convert
      - worst code error at the 8 DC inputs (LSB)
      - 2
      - 1
-     - 0
+     - 1
      - 0
      - schematic, extracted cmp_pair
-     - CI run, convert
+     - convert
    * - convert_midscale_tt
      - code error at +0.03418 V (LSB)
      - 2
@@ -323,15 +322,15 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      -
      -
      - schematic, extracted cmp_pair
-     - CI run, convert
+     - convert
    * - convert_mismatch
-     - code error at +0.03418 V, 3 mismatch seeds (LSB), missed
+     - code error at +0.03418 V, 3 mismatch seeds (LSB)
      - 2
-     - 4
+     - 2
      -
      -
      - schematic, extracted cmp_pair
-     - CI run, convert
+     - convert
    * - digit_error_tt, digit_error
      - conversions that read the illegal digit (0, 1)
      - 0
@@ -339,16 +338,16 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      - 0
      - 0
      - schematic, extracted cmp_pair
-     - CI run, convert
+     - convert
    * - power
-     - analog blocks and clock generator with the bias current, 100 kS/s, worst of the 8
-       inputs (uW); the limit holds at tt
+     - analog blocks and clock generator with the bias current, 100 kS/s, worst of the 8 inputs
+       (uW); the limit holds at tt
      - 240
      - 54.9
-     - 48.6
+     - 48.7
      - 62.5
      - schematic, extracted cmp_pair
-     - CI run, convert
+     - convert
    * - power_stretch
      - the same, stretch (uW)
      - 120
@@ -356,47 +355,55 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      -
      -
      - schematic, extracted cmp_pair
-     - CI run, convert
+     - convert
    * - agree
      - model codes against transistor codes at the 8 DC inputs (LSB)
      - 1
-     - not yet measured
+     - 0
      -
      -
-     - model
-     - none yet
+     - model against schematic and extracted cmp_pair
+     - convert, its agreement post script
    * - sndr
-     - SNDR for a -1 dBFS sine, worst corner (dB)
+     - SNDR for a -1 dBFS sine, 4096 conversions (dB); the noise is an estimate from .noise
      - 52 min
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 54.50
+     - 54.50
+     - 54.45
      - model
-     - none yet
+     - model
    * - sndr_stretch
      - the same, stretch (dB)
      - 54 min
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 54.50
+     - 54.50
+     - 54.45
      - model
-     - none yet
-   * - residue stage
-     - stage gain, DAC step and offset for the model
-     - none
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - schematic
-     - none yet
+     - model
+   * - residue_gain
+     - stage gain G of the model's die (seed 7)
+     - 1.99 to 2.01
+     - 1.9976
+     - 1.9977
+     - 2.0015
+     - schematic, extracted cmp_pair
+     - model, its residue run
+   * - residue_dac_step
+     - DAC step D of the model's die
+     - 0.995 to 1.005
+     - 0.9991
+     - 0.9991
+     - 1.0002
+     - schematic, extracted cmp_pair
+     - model, its residue run
    * - logic_bench
-     - failed checks of the self-checking sequencer bench around the model
+     - failed checks of the self-checking sequencer bench around the model, 10752 conversions
      - 0
-     - not yet measured
+     - 0
      -
      -
-     - model
-     - none yet
+     - RTL and model (Verilator)
+     - logic
    * - logic_reset
      - unknown outputs after reset
      - 0
@@ -404,36 +411,38 @@ convert_mismatch, convert_midscale_tt, digit_error_tt and digit_error).
      -
      -
      - RTL (Icarus)
-     - CI run, logic
+     - logic
    * - flow_setup
      - worst setup slack of the routed sequencer, slow and fast, 5% derate (ns)
      - 0 min
-     - not yet measured
+     - 1.039
      -
      -
      - routed sequencer
-     - none yet
+     - flow
    * - flow_hold
      - worst hold slack, as flow_setup (ns)
      - 0 min
-     - not yet measured
+     - 0.124
      -
      -
      - routed sequencer
-     - none yet
+     - flow
    * - flow_route
-     - routing and DRC violations of the routed sequencer
+     - routing, antenna and DRC violations of the routed sequencer
      - 0
-     - not yet measured
+     - 0
      -
      -
      - routed sequencer
-     - none yet
+     - flow
 
-convert_mismatch is missed. The stage does not cancel its own offset, because the summing nodes
-are reset to vtop, so a mismatch draw moves every code by the same 2 to 4 LSB. The nominal codes
-stay within 1 LSB. The drawn comparator pair
-passes the kit's DRC deck and LVS in its own sign-off configuration, and occupies 3012 um2.
+The codes under mismatch sit at the limit of 2 LSB in two of the three seeds. The stage does not
+cancel its own offset, so a mismatch draw moves every code of a conversion by the same amount;
+the OTA's input pair and sinks are sized so that its offset spread is about 1.3 mV (converter
+offset design notes). The drawn comparator pair passes the kit's DRC deck and LVS in its own
+sign-off configuration and occupies 3012 um2. The model's DNL and INL at the worst SNDR corner
+(main curves) are within +/-0.10 and +/-0.15 LSB.
 
 Changes from the published comparator
 -------------------------------------

@@ -100,11 +100,11 @@ result where it has run, and says where that test does not exist yet.
      - The trip bench takes at most 5 s a run (one decision per bisection step, bracket from
        the expected trip point). The model part of convert runs at tt only. The layout fault
        is aimed at decision. Every run and rerun is counted.
-     - CI wall time and each bench's time per run, recorded in the README. On the extracted
-       comparator pair the trip bench takes 8.0 s a run on average with 8 runs at once, 3.0 s
-       over its 5 s, the convert bench 177 s, and the whole of .ci/run 22.2 minutes. The
-       layout fault is aimed at the comparator pair's LVS, and the fault on the DAC selects at
-       one mid-scale conversion (row convert_midscale_tt).
+     - CI wall time and each bench's time per run, recorded in the README. In the run that the
+       README reports, the trip bench takes 7.0 s a run on average (its budget is 5 s), the
+       convert bench 188 s, the agreement 109 to 130 s more in each tt convert run, and the
+       whole of .ci/run 28.1 minutes. The layout fault is aimed at the comparator pair's LVS, and
+       the fault on the DAC selects at one mid-scale conversion (row convert_midscale_tt).
    * - 8
      - Slow corner, cycle 2, d1 = +1. A routed sequencer that takes 6 ns from the falling clk
        to dp still shows large positive slack, because the flow has no port constraints, and
@@ -132,10 +132,13 @@ result where it has run, and says where that test does not exist yet.
        on 8 cores. Every new fault is aimed at a short item, and a looser solver tolerance for
        the convert bench is used only if it gives the same codes at every corner and input.
      - .ci/run prints the wall and CPU time of the whole run on its last line, and the README
-       records them with each bench's time per run (22.2 minutes and 144.3 CPU-minutes in
-       the run that the README reports). The layout fault is aimed at the comparator pair's LVS
-       (seconds). reltol = 1e-3 stopped 3 of 24 convert runs with "timestep too small" (crossings
-       document), so the convert bench keeps 1e-4.
+       records them with each bench's time per run: 28.1 minutes and 179.7 CPU-minutes in the
+       run that it reports, after an earlier run of the same circuits took 30.9 minutes and
+       199.9 CPU-minutes. The residue rows then read the model bench's own fit, and the trip
+       bench's bracket was widened to 1.9 mV. Every new fault is aimed at a short item (the logic
+       fault at the logic bench, the capacitor fault at residue_gain). reltol = 1e-3 stopped 3 of
+       24 convert runs with "timestep too small" (crossings document), so the convert bench keeps
+       1e-4.
    * - 10
      - The extracted layout might not reach the benches that judge the binding comparator rows:
        a configuration that lists a parent cell hides its child's layout.
@@ -182,7 +185,7 @@ result where it has run, and says where that test does not exist yet.
      - At about 200 CPU-minutes a 2-core machine needs over 100 minutes against CI's 120.
      - medium
      - The same budget as row 9, with CPU-minutes recorded every run.
-     - CPU time in the README: 144.3 CPU-minutes, about 75 minutes on 2 cores.
+     - CPU time in the README: 179.7 CPU-minutes, about 90 minutes on 2 cores.
    * - 15
      - With vrefp and vrefn swapped at the comparator pair, hi trips at -125 mV and lo at
        +125 mV, the digits between them read (0, 1), counted as 0, and every code is unchanged,

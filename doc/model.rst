@@ -68,6 +68,37 @@ the signal bin against that of every other bin but DC. DNL and INL come from the
 a linear ramp of 65536 conversions that runs slightly beyond the full scale; INL is taken at code
 centres with an end-point line.
 
+Results
+-------
+
+The model bench of the sign-off configuration (``signoff run``, command bench model, one run a
+corner) gave, in the clean-clone CI run of commit ac7acb6:
+
+=================================== ============ ============ ============
+figure                              tt           slow         fast
+=================================== ============ ============ ============
+model.sndr_db (dB)                  54.50        54.50        54.45
+trip errors hi, lo (mV)             -8.4, +5.8   +4.7, -1.9   -1.8, -4.3
+least OTA gain (dB)                 69.1         68.5         69.4
+G                                   1.99755      1.99769      2.00148
+D                                   0.99914      0.99905      1.00021
+Vos (mV)                            0.67         1.04         0.62
+OTA output noise, .noise (uV rms)   242          213          281
+input noise, 2kT/C (uV rms)         91           80           99
+residue noise (uV rms)              258          227          298
+time per run (s)                    118          118          110
+=================================== ============ ============ ============
+
+The block figures are those of the die drawn with seed 7. The SNDR meets the specification's
+52 dB and its 54 dB stretch at every corner, with about 0.45 dB below an ideal 9-bit quantiser
+(54.9 dB at -1 dBFS), nearly all of it from the estimated noise. ``make model-plots`` gives the
+same SNDR at each corner from hand runs, and at ff, the worst, a DNL from -0.08 to +0.10 LSB and
+an INL from -0.09 to +0.15 LSB.
+
+.. image:: img/model_spectrum.png
+
+.. image:: img/model_linearity.png
+
 Agreement with the transistors
 ------------------------------
 

@@ -13,7 +13,8 @@ has no ladder and the comparators draw no static current.
 
 `make setup` installs what the project uses (Python packages from requirements.txt, and g++ and
 make where they are missing). `make check` builds everything from source (netlists, the sequencer's
-co-simulation library and the comparator layout), runs the tests, prints the project's own measure
+co-simulation library, the comparator layout, and the real-number model and logic bench in
+Verilator), runs the tests, prints the project's own measure
 of two kit rules on the drawn comparator, then runs `signoff run` on each configuration in
 signoff/ (weytrip.toml and cmp_pair.toml), and prints signoff/pending. CI runs exactly these two
 commands (.ci/run), and prints the wall and CPU time of the whole run on its last line.
@@ -39,47 +40,71 @@ commands (.ci/run), and prints the wall and CPU time of the whole run on its las
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e806568
-(whose sources this tree holds unchanged; later commits change documents only), with an empty
-HOME, on 2026-12-25 with 8 cores, and is that of its `signoff run` reports, build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json. The
-comparator pair is simulated from its extracted layout in every bench that holds it (trip,
-decision, settle, startup, clkgen and convert): `signoff run` extracts build/layout/cmp_pair.gds
-and puts that netlist in the decks. The other blocks (ota, mdac, clkgen and bias) come from
-their schematics. No figure comes from the model, which does not exist yet. Corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C,
-best-case passives).
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ac7acb6, with
+an empty HOME, on 2026-12-26 with 8 cores, and is that of its `signoff run` reports
+(build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json, with
+build/signoff/weytrip/spec/values.csv). Later commits change documents and signoff/pending only.
+The comparator pair is simulated from its extracted layout in every bench that holds it (trip,
+decision, settle, startup, clkgen, convert, and the model's block runs): `signoff run` extracts
+build/layout/cmp_pair.gds and puts that netlist in the decks. The other blocks (ota, mdac, clkgen
+and bias) come from their schematics. Rows marked model come from the real-number model, whose
+parameters come from block runs of the same corner in the same bench. Corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
+passives).
 
-signoff/cmp_pair.toml ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match,
-extraction, and decision met on the extracted layout. The cell is 3012 um2, with 221.9 fF of
-wiring capacitance in all.
+Both configurations ended SIGNOFF PASS. signoff/cmp_pair.toml: zero DRC errors in the kit's deck,
+an LVS match, extraction, and decision met on the extracted layout; the cell is 3012 um2 with
+221.9 fF of wiring capacitance. signoff/weytrip.toml: all 26 row items passed and all 5 planted
+faults were caught.
 
 | row | figure | source | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 21.3 | 24.5 | 19.1 |
-| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 19.7 | 23.0 | 19.4 |
+| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 21.6 | 24.6 | 19.1 |
+| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 19.4 | 23.3 | 19.2 |
 | decision | lat to output, 5 mV beyond the trip, 20 fF (ns), both configurations | extracted cmp_pair | 3 | | 2.49 | |
-| gain | least OTA DC gain over +/-0.5 V (dB) | schematic ota, bias | 60 | 68.2 | 67.4 | 68.5 |
-| gain_low_supply | the same, fast process at 1.08 V and 85 C (dB) | schematic ota, bias | 60 | | | 62.0 |
-| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0003 | 0.0001 | 0.0057 |
-| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | schematic ota, bias | 60 | 73.5 | 68.1 | 73.8 |
-| stability_cm | worst common-mode phase margin (deg) | schematic ota, bias | 45 | 79.3 | 76.5 | 79.6 |
+| gain | least OTA DC gain over +/-0.5 V (dB) | schematic ota, bias | 60 | 69.2 | 68.6 | 69.4 |
+| gain_low_supply | the same, fast process at 1.08 V and 85 C (dB) | schematic ota, bias | 60 | | | 61.7 |
+| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0027 | 0.0006 | 0.0005 |
+| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | schematic ota, bias | 60 | 73.6 | 67.2 | 74.0 |
+| stability_cm | worst common-mode phase margin (deg) | schematic ota, bias | 45 | 82.8 | 81.1 | 82.9 |
 | startup | end of supply ramp to every bias within 2% (us) | schematic, extracted cmp_pair | 10 | 1.49 | 1.49 | 1.49 |
 | clock_order | least margin of the clock generator's edge order (ns) | schematic, extracted cmp_pair | 0 (min) | 0.85 | 1.40 | 0.56 |
-| convert_tt, convert, convert_midscale_tt | worst code error at the 8 DC inputs (LSB) | schematic, extracted cmp_pair | 2 | 1 | 0 | 0 |
-| convert_mismatch | code error at mid-scale, 3 seeds (LSB) | schematic, extracted cmp_pair | 2 | 4 | | |
+| convert_tt, convert | worst code error at the 8 DC inputs (LSB) | schematic, extracted cmp_pair | 2 | 1 | 1 | 0 |
+| convert_midscale_tt | code error at +0.03418 V (LSB) | schematic, extracted cmp_pair | 2 | 0 | | |
+| convert_mismatch | code error at +0.03418 V, 3 mismatch seeds (LSB) | schematic, extracted cmp_pair | 2 | 2 | | |
 | digit_error_tt, digit_error | conversions that read the illegal digit (0, 1) | schematic, extracted cmp_pair | 0 | 0 | 0 | 0 |
-| power, power_stretch | analog blocks and clock generator at 100 kS/s (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 54.9 | 48.6 | 62.5 |
+| power, power_stretch | analog blocks and clock generator at 100 kS/s, worst input (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 54.9 | 48.7 | 62.5 |
+| agree | model code against transistor code, 8 DC inputs (LSB) | model against schematic, extracted cmp_pair | 1 | 0 | | |
+| sndr, sndr_stretch | SNDR, -1 dBFS sine, 4096 conversions (dB) | model | 52, 54 (min) | 54.50 | 54.50 | 54.45 |
+| residue_gain | stage gain G of the model's die | schematic, extracted cmp_pair | 1.99 to 2.01 | 1.9976 | 1.9977 | 2.0015 |
+| residue_dac_step | DAC step D of the model's die | schematic, extracted cmp_pair | 0.995 to 1.005 | 0.9991 | 0.9991 | 1.0002 |
+| logic_bench | failed checks of the logic bench around the model, 10752 conversions | RTL and model | 0 | 0 | | |
 | logic_reset | unknown outputs after reset in Icarus | RTL | 0 | 0 | | |
+| flow_setup | worst setup slack of the routed sequencer, both flow corners, 5% derate (ns) | routed sequencer | 0 (min) | 1.039 | | |
+| flow_hold | worst hold slack, as flow_setup (ns) | routed sequencer | 0 (min) | 0.124 | | |
+| flow_route | routing, antenna and DRC violations of the routed sequencer | routed sequencer | 0 | 0 | | |
 
-The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. convert_mismatch
-misses: the stage does not cancel its own offset, so a mismatch draw moves every code by the same
-2 to 4 LSB, and it stands in signoff/pending with that reason. The rows agree, sndr, sndr_stretch,
-logic_bench and the three flow rows have no bench yet (the model and the flow are not built), and
-they stand in signoff/pending too, so the weytrip run ends SIGNOFF OPEN.
+The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. Power at slow and
+fast is printed by the convert bench but judged at tt only. The model's SNDR uses one die drawn
+from the kit's mismatch models with the fixed seed 7, and its noise is an estimate from .noise and
+kT/C (model document); its parameters at each corner:
 
-The runs outside CI (crossings of the specification's ranges, mismatch of the clock order and of
-the converter, the solver tolerance of the convert bench) are recorded with their commands in the
-crossings document, doc/crossings.rst.
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| trip errors hi, lo (mV) | -8.4, +5.8 | +4.7, -1.9 | -1.8, -4.3 |
+| least OTA gain (dB) | 69.1 | 68.5 | 69.4 |
+| G, D | 1.99755, 0.99914 | 1.99769, 0.99905 | 2.00148, 1.00021 |
+| stage offset Vos (mV) | 0.67 | 1.04 | 0.62 |
+| input and residue noise (uV rms) | 91, 258 | 80, 227 | 99, 298 |
+
+The flow rows count no density findings: the kit's KLayout deck reports 15 of its whole-chip
+density rules on the 139 um block, which only the chip around it can meet (sequencer document).
+The flow's slow and fast Liberty are the kit's 1.08 V, 125 C and 1.32 V, -40 C libraries.
+
+The runs outside CI (crossings of the specification's ranges, mismatch of the clock order, the
+converter and the residue stage, the solver tolerance of the convert bench, trip points against
+temperature) are recorded with their commands in the crossings, comparator pair and mdac
+documents; the crossings were run with the OTA's earlier sizes.
 
 The project's own measure of two kit rules on the drawn comparator (`make rules`, printed by CI,
 gating nothing; the kit's DRC deck in `signoff run` judges the rules): the farthest point of an N+
@@ -90,26 +115,34 @@ Time per run, from the run folders of the same sign-off run, with 8 runs at once
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 8.0 s mean, 11.7 s most (8.4 s mean at tt) | both trip points of one seed, 10 to 14 clocked decisions |
-| decision | 1 | 9.2 s | both comparators, both signs, at slow |
-| gain | 4 | 18 s | input staircase over +/-0.5 V |
-| settle | 3 | 56 s | power-up, four cycles, 5 us amplify phase |
-| stability | 3 | 3.3 s | three AC loops with Tian's probe |
+| trip | 360 | 7.0 s mean, 13.2 s most (7.6 s mean at tt) | both trip points of one seed, 8 to 12 clocked decisions |
+| decision | 1 | 9.6 s | both comparators, both signs, at slow |
+| gain | 4 | 19 s | input staircase over +/-0.5 V |
+| settle | 3 | 58 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 3.5 s | three AC loops with Tian's probe |
 | startup | 3 | 69 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 37 s | clock generator with its real loads, two cycles |
-| convert | 27 | 177 s mean, 187 s most | whole converter, one DC input, one conversion after power-up |
+| clkgen | 3 | 40 s | clock generator with its real loads, two cycles |
+| convert | 27 | 188 s mean, 203 s most | whole converter, one DC input, one conversion after power-up |
+| convert's agreement (post) | 8 | 109 to 130 s | trip, gain and residue decks in parallel, then the model at the same input |
+| model | 3 | 110 to 118 s | trip, gain, residue and noise decks in parallel, then the model on the sine |
+| logic | 1 | about 1 s | Icarus reset test and the logic bench |
+| flow | 1 | 118 s | the sequencer through the stock OpenROAD flow on 2 cores, and its timing at both corners |
 
 The decision row of signoff/cmp_pair.toml runs the same deck once more in that configuration.
-The trip bench misses its budget per run: on the extracted comparator it takes 8.0 s on average
-against 5 s, 3.0 s (60%) more, and 11.7 s at most. The convert bench takes 177 s on average
-against 3 minutes and 187 s at most; two earlier clean-clone runs of the same circuits took 168 s
-and 182 s on average, so it sits at its budget within the spread between runs.
+Three benches miss their budget per run. The trip bench takes 7.0 s on average against 5 s, 2.0 s
+(40%) more, although its bisection now stops at a 1.9 mV bracket. The convert bench takes 188 s
+on average against 3 minutes. The agreement adds 109 to 130 s to each tt convert run against
+1 minute, because the residue deck alone takes about 100 s (power-up, four cycles for the OTA's
+common mode to settle, and two chains of amplify phases). The model takes under 2 minutes a
+corner.
 
-The whole of .ci/run took 22.2 minutes (1332 s) on 8 cores and 144.3 CPU-minutes (user and
-system time of every process, simulators included): the weytrip rows 18.9 minutes, its three
-planted faults 2.9 minutes, and the setup, build, tests, rule measure and the whole cmp_pair
-configuration under half a minute. On a 2-core machine the same CPU time takes about 75 minutes,
-within CI's 120.
+The whole of .ci/run took 28.1 minutes (1686 s) on 8 cores and 179.7 CPU-minutes (user and
+system time of every process, simulators and the flow included): the weytrip rows 22.0 minutes,
+its five planted faults 5.2 minutes, and the setup, build, tests, rule measure and the whole
+cmp_pair configuration under a minute. On a 2-core machine the same CPU time takes about
+90 minutes, within CI's 120. An earlier clean-clone run of the same circuits, with the residue
+rows on a bench of their own and the trip bracket at 0.94 mV, took 30.9 minutes and
+199.9 CPU-minutes; both were cut for this run.
 
 ## Planted faults
 
@@ -121,10 +154,16 @@ rerun stays short.
 |---|---|---|---|
 | uncrossed_lo_reference | the lo half's reference gates drawn as a plain mirror of the hi half, not crossed | cmp_pair LVS | caught |
 | code_left_out_of_reset | the code register is left out of the sequencer's reset | logic_reset | caught |
+| dac_selects_a_cycle_late | the sequencer starts its DAC selects one cycle late, while its RSD sum still counts the first digit | logic_bench | caught |
 | swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | digit_error_tt | caught |
 | swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_midscale_tt | caught |
+| small_feedback_caps_bank_a | bank A's feedback capacitors drawn 12.6 um square instead of 12.86 um, so its stage gain and DAC step are about 2% high | residue_gain (the model bench's fit) | caught |
 
-The swapped references move the hi trip to -125 mV and the lo trip to +125 mV. Between them the
+The two circuit faults that the specification asks for are swapped_dac_selects and
+small_feedback_caps_bank_a; the second moves a figure of the model (its stage gain). With dp and
+dn swapped, the agreement's residue run cannot fit its line, so the row agree has no value in that
+rerun while the convert run's codes are judged. The swapped references move the hi trip to
+-125 mV and the lo trip to +125 mV. Between them the
 comparators give (dlo, dhi) = (0, 1), which the sequencer reads as digit 0, so the codes do not
 change. The sequencer flags that digit on its status output digit_error, which no working
 comparator pair sets, and the row digit_error_tt reads it.
@@ -168,15 +207,16 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
 listed in signoff/pending with its reason. The locked limits are in signoff/weytrip.limits.toml,
 an exact copy of the specification's lock, and the comparator pair's own configuration is in
 signoff/cmp_pair.limits.toml, an exact copy too. signoff/cmp_pair.toml (kind analog) judges the
-drawn comparator pair: DRC, LVS, extraction and its decision row. It ends SIGNOFF PASS. The
-weytrip configuration (kind models) ends SIGNOFF OPEN, because the model and the sequencer's
-flow are not built yet and convert_mismatch is not met, all listed in signoff/pending.
+drawn comparator pair: DRC, LVS, extraction and its decision row. The weytrip configuration
+(kind models) holds every row of the specification and the project's own rows. Both end
+SIGNOFF PASS in the run that the results below come from. signoff/pending lists no row.
 
 The other tools come from the design machine: ngspice 45 with the kit's OSDI models, xschem,
-Magic (the drawing script), Verilator 5, Icarus Verilog, and the IHP SG13G2 PDK under PDK_ROOT.
+Magic (the drawing script), Verilator 5, Icarus Verilog, OpenROAD-flow-scripts in FLOW_HOME
+(the sequencer's flow, with OpenROAD, Yosys and KLayout), and the IHP SG13G2 PDK under PDK_ROOT.
 Inside `signoff run`, KLayout runs the kit's DRC deck, Magic extracts and netgen compares for
 LVS. The Python packages in requirements.txt include KLayout's, which reads the GDS for the
-rule measure and the layout plot, and matplotlib, which draws the settling plot.
+rule measure and the layout plots, and matplotlib, which draws the datasheet's plots.
 
 ## Layout of the repository
 
