@@ -27,9 +27,7 @@ def convert(volts, process, vdd, temp, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m weytrip.convert", description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS), help="process corner")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    ngspice.corner_options(parser)
     parser.add_argument("--jobs", type=int, default=8, help="runs at once, one ngspice thread each")
     options = parser.parse_args(argv)
     vdd, temp = ngspice.corner(options.corner, options.vdd, options.temp)

@@ -31,6 +31,13 @@ def corner(process, vdd=None, temp=None):
     return (default_vdd if vdd is None else vdd), (default_temp if temp is None else temp)
 
 
+def corner_options(parser):
+    """--corner, --vdd and --temp of a hand run."""
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="process corner")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+
+
 def kit_folder():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 

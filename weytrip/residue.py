@@ -159,9 +159,7 @@ def simulate(process, vdd, temp, seed, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m weytrip.residue", description=__doc__.split("\n")[0])
     parser.add_argument("--raw", type=Path, help="read this raw file instead of running the bench")
-    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS), help="process corner")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    ngspice.corner_options(parser)
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed")
     parser.add_argument("--folder", type=Path, help="run folder (default: under build/residue)")
     options = parser.parse_args(argv)

@@ -103,9 +103,7 @@ def simulate(process, vdd, temp, dvcm, seed, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m weytrip.trip", description=__doc__.split("\n")[0])
     parser.add_argument("--raw", type=Path, help="read this raw file instead of running the bench")
-    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS), help="process corner")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    ngspice.corner_options(parser)
     parser.add_argument("--dvcm", type=float, default=0.0, help="input common-mode shift in V")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed")
     parser.add_argument("--vref", type=float, default=0.5, help="differential reference in V")
