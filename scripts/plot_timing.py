@@ -46,7 +46,7 @@ def simulate(folder):
     (folder / "conversion.raw").unlink(missing_ok=True)
     deck = folder / "timing.sp"
     deck.write_text(timing_deck(ngspice.ROOT / "benches" / "convert.sp"))
-    ngspice.run(deck, folder, "tt", VDD, 27.0, convert.CELLS, params={"vin": VIN})
+    ngspice.run(deck, folder, "tt", VDD, 27.0, ngspice.CONVERTER_CELLS, params={"vin": VIN})
     return folder / "conversion.raw"
 
 

@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from . import ngspice
 
 INPUTS = (-0.47168, -0.31348, -0.13184, -0.02051, 0.03418, 0.12207, 0.29004, 0.45605)
-CELLS = (ngspice.CMP_PAIR_EXTRACTED, "ota", "mdac", "clkgen", "bias")
 VREF = 0.5
 
 
@@ -21,7 +20,8 @@ def measured(log, name):
 
 
 def convert(volts, process, vdd, temp, folder):
-    log = ngspice.run(ngspice.ROOT / "benches" / "convert.sp", folder, process, vdd, temp, CELLS, params={"vin": volts})
+    log = ngspice.run(ngspice.ROOT / "benches" / "convert.sp", folder, process, vdd, temp, ngspice.CONVERTER_CELLS,
+                      params={"vin": volts})
     return round(measured(log, "code_read")), measured(log, "power_uw"), round(measured(log, "digit_error"))
 
 

@@ -22,7 +22,6 @@ SAMPLES, CYCLES = 4096, 401
 DIE_SEED = 7
 BINARY = ngspice.ROOT / "build" / "model" / "bench" / "Vmodel_bench"
 BENCHES = ngspice.ROOT / "benches"
-CELLS = (ngspice.CMP_PAIR_EXTRACTED, "ota", "mdac", "clkgen", "bias")
 
 
 class ModelError(RuntimeError):
@@ -117,7 +116,9 @@ def signoff_runner(base):
 def hand_runner(base, process, vdd, temp):
     def run(bench, params, seed):
         folder = Path(base) / bench
-        return ngspice.run(BENCHES / f"{bench}.sp", folder, process, vdd, temp, CELLS, seed=seed, params=params), folder
+        log = ngspice.run(BENCHES / f"{bench}.sp", folder, process, vdd, temp, ngspice.CONVERTER_CELLS, seed=seed,
+                          params=params)
+        return log, folder
     return run
 
 

@@ -14,6 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # the comparator pair as drawn, extracted by make (signoff extract), which make trip and make convert simulate
 CMP_PAIR_EXTRACTED = ROOT / "build" / "extracted" / "cmp_pair.spice"
+# the five leaf cells of the converter, the comparator pair as drawn
+CONVERTER_CELLS = (CMP_PAIR_EXTRACTED, "ota", "mdac", "clkgen", "bias")
 # sf and fs take typical passives, as in the crossings' corners
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 CORNERS = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 85.0)}

@@ -22,7 +22,6 @@ VREF = 0.5
 READ_DELAY = 400e-9
 RANGES = {1: (0.0, 0.5), 0: (-0.25, 0.25), -1: (-0.5, 0.0)}
 MIN_POINTS = 4
-CELLS = (ngspice.CMP_PAIR_EXTRACTED, "ota", "mdac", "clkgen", "bias")
 RESIDUE = "residue"
 INPUT = "input"
 PHASE1_EARLY = "v(xdut.p1e)"
@@ -152,7 +151,7 @@ def read(path):
 
 
 def simulate(process, vdd, temp, seed, folder):
-    ngspice.run(ngspice.ROOT / "benches" / "residue.sp", folder, process, vdd, temp, CELLS, seed=seed)
+    ngspice.run(ngspice.ROOT / "benches" / "residue.sp", folder, process, vdd, temp, ngspice.CONVERTER_CELLS, seed=seed)
     return Path(folder) / "residue.raw"
 
 
