@@ -93,7 +93,7 @@ def test_garbled_raw_file_fails(tmp_path, capsys, damage):
 
 def test_garbled_case_file_fails(capsys):
     from pathlib import Path
-    path = Path(__file__).parent / "cases" / "garbled_trip.raw"
+    path = Path(__file__).parent / "cases" / "garbled_trip.txt"
     assert path.is_file(), "the case file must exist, or the test would pass on a missing file"
     assert trip.main(["--raw", str(path)]) == 1
     assert "trip:" in capsys.readouterr().err
