@@ -43,9 +43,11 @@ commands (.ci/run), and prints the wall and CPU time of the whole run on its las
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ac7acb6, with
 an empty HOME, on 2026-12-26 with 8 cores, and is that of its `signoff run` reports
 (build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json, with
-build/signoff/weytrip/spec/values.csv). Later commits change documents, signoff/pending and the
-command-line options of the hand runners; a clean-clone run of 2086ef2 also ended with both
-configurations SIGNOFF PASS, in 28.3 minutes and 182.9 CPU-minutes.
+build/signoff/weytrip/spec/values.csv). Later commits change documents, signoff/pending, the
+command-line options of the hand runners, the place of the converter's cell list and the name of
+one test case; a clean-clone run of 2086ef2 also ended with both configurations SIGNOFF PASS, in
+28.3 minutes and 182.9 CPU-minutes. The three commits after it were checked with the tests and
+one hand run of the residue bench, not with a whole CI run.
 The comparator pair is simulated from its extracted layout in every bench that holds it (trip,
 decision, settle, startup, clkgen, convert, and the model's block runs): `signoff run` extracts
 build/layout/cmp_pair.gds and puts that netlist in the decks. The other blocks (ota, mdac, clkgen
