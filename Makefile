@@ -2,6 +2,10 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
+# every target, post script and command bench runs the clone's own Python
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+
 BLOCKS := cmp_pair ota mdac clkgen bias
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -25,10 +29,14 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 		-o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no netlist for $*, see $(@D)/$*.log"; exit 1; }
 
+# Debian's python3 refuses pip outside a virtual environment, and its venv module needs python3-venv
 setup:
 	@command -v g++ >/dev/null && command -v make >/dev/null || { apt-get update -qq && apt-get install -y -qq g++ make; }
 	@for tool in ngspice xschem verilator iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
-	python3 -m pip install -q --no-cache-dir -r requirements.txt
+	@test -x $(VENV)/bin/python3 || python3 -c 'import ensurepip, venv' 2>/dev/null || \
+		{ apt-get update -qq && apt-get install -y -qq python3-venv; }
+	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir -r requirements.txt
 
 test:
 	python3 -m pytest -q tests
