@@ -22,7 +22,7 @@ rinn vinn_s vinn 500
 * 1 MHz clock with 1 ns edges, high first
 vclock clock_s 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
 rclock clock_s clk 50
-vreset rst_n 0 pwl(0 0 3.2u 0 3.201u {vdd})
+vreset rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
 
 xdut vdda 0 vinp vinn vrefp vrefn ibias clk dhi dlo amp_a in_a hold dp dn weytrip
 
@@ -49,15 +49,31 @@ rdn dn_out dn 1k
 
 bcode code 0 v=(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6)+128*v(b7)+256*v(b8))/{vdd}
 
-.save v(code) v(valid) v(flag) i(vdda) v(dhi) v(dlo) v(xdut.outp) v(xdut.outn)
-.tran 2n 12.7u uic
+.save v(code) v(valid) v(flag) i(vdda) v(dhi) v(dlo) v(xdut.outp) v(xdut.outn) v(vinp) v(vinn)
++ v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(hold) v(dp) v(dn)
 
-* the conversion runs from 3 to 13 us and its code is out at 12.5 us
-.meas tran code_read find v(code) at=12.65u
-.meas tran code_ideal param='floor(256*(vin/0.5+1))'
-.meas tran code_error_lsb param='abs(code_read-code_ideal)'
-.meas tran flag_read find v(flag) at=12.65u
-.meas tran digit_error param='flag_read > 0.5*vdd'
-.meas tran supply_current avg i(vdda) from=2.7u to=12.7u
-.meas tran power_uw param='-supply_current*vdd*1e6'
+* the input and supply as vectors for the measures
+.csparam input_volts={vin}
+.csparam supply_volts={vdd}
+
+.control
+* A 20 ns maximum step leaves every code and power within its printed resolution (converter
+* design notes, section Convert bench time step).
+tran 2n 11.7u 0 20n uic
+
+* the conversion starts at 2.5 us and its code is out at 11.5 us
+meas tran code_read find v(code) at=11.65u
+meas tran flag_read find v(flag) at=11.65u
+meas tran supply_current avg i(vdda) from=1.7u to=11.7u
+let code_ideal = floor(256 * (input_volts / 0.5 + 1))
+let code_error_lsb = abs(code_read - code_ideal)
+let digit_error = flag_read > 0.5 * supply_volts
+let power_uw = -supply_current * supply_volts * 1e6
+print code_ideal code_error_lsb digit_error power_uw
+
+* residues of every amplify phase, for the agreement with the model
+let residue = v(xdut.outp) - v(xdut.outn)
+let input = v(vinp) - v(vinn)
+write convert.raw residue input v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(hold) v(dp) v(dn)
+.endc
 .end

@@ -104,12 +104,34 @@ Agreement with the transistors
 
 The convert bench's post script (weytrip/agree.py) compares the model with the transistors at
 the typical corner. After each convert run at tt without mismatch it runs the trip, gain and
-residue decks on the same corner and cells, nominal and in parallel, feeds the model their
-figures with no noise, converts the same DC input, and prints convert.model_diff_lsb, the
-difference between the two codes (row agree). The stage does not cancel the OTA offset, so each
-mV of stage offset moves the codes by about one LSB, and a model fed from another mismatch draw
-than the transistors would disagree for that reason alone. At other corners and in the mismatch
-runs the script prints no figure and says why.
+residue decks on the same corner and cells, nominal and in parallel, and compares two figures.
+
+The first is the code. The model takes the block figures with no noise, converts the same DC
+input, and prints convert.model_diff_lsb, the difference between the two codes (row agree). The
+eight inputs sit half an LSB from the ideal code edges, so this figure alone cannot tell the
+fitted model from an ideal stage.
+
+The second is the residue of every amplify phase (cycles 2 to 9). The convert bench writes its
+residue, input, phases and selects, and the post script reads each amplify phase as the residue
+fit does: the input is the residue that the previous phase 2 left when p2e fell (for cycle 2 the
+input that bank A sampled), the digit is the select of the phase, and the residue is read 400 ns
+into the phase. The model predicts each residue from that input and digit, r = G v - d D VREF +
+Vos, and convert.residue_diff_mv is the largest difference from the transistors over the eight
+phases (row agree_residue). The script prints beside it the same figure for an ideal stage (G =
+2, D = 1, Vos = 0) and for stages whose G or D sits at the lower limit of the residue rows (G =
+1.99 or D = 0.995, the other parameters fitted).
+
+The limit of agree_residue is 0.97 mV. An error e in the first residue reaches the code as an
+input error of e/G, about e/2, and an error in a later residue is divided by a further 2 for
+each phase after the first. A quarter LSB at the input is VREF/512 = 0.488 mV, so e = 0.977 mV
+at the first residue moves a code edge by a quarter LSB, and the limit is that figure rounded
+down. A stage whose G is off by 0.002 gives 0.9 mV at a 0.45 V residue, which is about what the
+ideal stage shows at tt.
+
+The stage does not cancel the OTA offset, so each mV of stage offset moves the codes by about
+one LSB, and a model fed from another mismatch draw than the transistors would disagree for that
+reason alone. At other corners and in the mismatch runs the script prints no figure and says
+why.
 
 Commands
 --------

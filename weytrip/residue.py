@@ -67,8 +67,10 @@ def crossings(time, wave, level, rising):
     return time[index] + step * (time[index + 1] - time[index])
 
 
-def points(plot):
-    """(start, v, d, r) of every amplify phase in a residue bench plot."""
+def points(plot, ends_in_phase=False):
+    """(start, v, d, r) of every amplify phase in a residue bench plot. A run that may end inside its last
+    phase 2 (the convert bench stops once the code is out) leaves out the phases cut off before their read
+    instant."""
     time, residue = plot["time"], plot[RESIDUE]
     phase2 = plot[PHASE2]
     swing = phase2.max() - phase2.min()
@@ -81,6 +83,8 @@ def points(plot):
     found, previous, held_before = [], None, False
     for start in starts:
         instant = start + READ_DELAY
+        if instant > time[-1] and ends_in_phase:
+            break
         if instant > time[-1]:
             raise ResidueError(f"the run ends {1e9 * (time[-1] - start):.0f} ns into the phase 2 at {1e6 * start:.3f} us, "
                                "before its read instant")
@@ -143,11 +147,11 @@ def report(found, result, out=None):
     print(f"fit_error_mv = {1e3 * np.abs(result.errors).max():.4f}", file=out)
 
 
-def read(path):
+def read(path, ends_in_phase=False):
     plots = raw.read(path)
     if len(plots) != 1:
         raise ResidueError(f"{path} holds {len(plots)} plots, not the one transient of the residue bench")
-    return points(plots[0])
+    return points(plots[0], ends_in_phase)
 
 
 def simulate(process, vdd, temp, seed, folder):
