@@ -13,7 +13,7 @@ build/model/bench/Vmodel_bench: model/model_bench.sv model/weytrip_model.sv $(MO
 	@mkdir -p build/model
 	$(VERILATE) --Mdir $(@D) --top-module model_bench -o $(@F) $^ > build/model/bench.log
 
-build/model/logic/Vlogic_bench: tests/logic/logic_bench.sv $(MODEL_RTL)
+build/model/logic/Vlogic_bench: tests/logic/sequencer_reference.sv tests/logic/logic_bench.sv $(MODEL_RTL)
 	@mkdir -p build/model
 	$(VERILATE) --Mdir $(@D) --top-module logic_bench -o $(@F) $^ > build/model/logic.log
 

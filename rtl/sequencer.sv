@@ -39,8 +39,21 @@ module sequencer (
     end
   end
 
-  always_ff @(negedge clk) begin
-    if (!rst_n) begin
+  // Reset asserts at once and releases through two falling-edge registers. A release inside an
+  // edge's setup and hold window then moves the first conversion by a whole cycle at most, where
+  // it used to reach some bits of the cycle counter and not others.
+  logic [1:0] armed;
+  logic running;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) armed <= 2'b00;
+    else armed <= {armed[0], 1'b1};
+  end
+
+  assign running = armed[1];
+
+  always_ff @(negedge clk or negedge running) begin
+    if (!running) begin
       cycle <= LAST;
       sum   <= '0;
       amp_a <= 1'b1;
