@@ -34,3 +34,7 @@ export OR_SEED = 1
 # decap cells are left out, and the fillers go in ahead of detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fillers.tcl
+
+# checks
+# the kit's maximal rule deck in place of the platform's minimal one
+export KLAYOUT_DRC_FILE = $(PLATFORM_DIR)/drc/sg13g2_maximal.lydrc

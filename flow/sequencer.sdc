@@ -22,8 +22,12 @@ set_input_delay -clock clk -max 10.0 $comparators
 set_input_delay -clock clk -clock_fall -min 1.0 -add_delay $comparators
 
 # reset
+# rst_n may change at any time, since it reaches the sequencer only through the two registers that
+# synchronise its release, so its paths are false; the input delay stays so that every port is
+# constrained
 set_input_delay -clock clk -max 20.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.0 -add_delay [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # selects
 # a select must be valid 2 ns after clk falls, and the output delay counts back from the next

@@ -131,8 +131,14 @@ module logic_bench;
     check_conversion(vin);
 
     for (int set = 0; set < SETS; set++) begin
+      real hi, lo;
       if (set < 5) thresholds(offsets[set][0], offsets[set][1]);
-      else thresholds(0.2 * uniform() - 0.1, 0.2 * uniform() - 0.1);
+      else begin
+        // drawn one after the other, since simulators order a call's arguments differently
+        hi = 0.2 * uniform() - 0.1;
+        lo = 0.2 * uniform() - 0.1;
+        thresholds(hi, lo);
+      end
       // the first conversion after a threshold change is checked too
       for (int step = 0; step < RAMP; step++) convert(-VREF + 2.0 * VREF * (step + 0.5) / RAMP);
       for (int draw = 0; draw < RANDOM; draw++) convert(-VREF + 2.0 * VREF * uniform());
