@@ -88,7 +88,10 @@ levels are 0 and vdda in every bench.
      - change after clk falls (see Conversion timing)
    * - rst_n
      - input
-     - synchronous reset of the sequencer, active low, sampled at the falling clk edge
+     - reset of the sequencer, active low. Assertion resets every output at once. The release
+       is synchronised inside the macro by two registers on the falling clk edge, so it takes
+       two clock cycles, and the first conversion starts at the third falling clk edge at or
+       after the release. rst_n may change at any time.
      - logic
    * - code[8:0]
      - output
@@ -171,7 +174,8 @@ floor((raw + 512) / 2), clipped to 0 to 511. The input is sampled when p1e falls
 falling clk edge of cycle 1. code, digit_error and valid change at the falling clk edge of cycle
 10, 9.5 us after the conversion starts. valid stays high for one clock period, and code holds
 until the next conversion's result, 10 us later. After reset the first conversion starts with the
-phase 1 that ends at the first falling clk edge at which rst_n is high.
+phase 1 that ends at the third falling clk edge at or after the release of rst_n, and its code
+and valid come out at the twelfth.
 
 Within a cycle the clock generator orders its edges as below. The minimum is what the row
 clock_order holds at every corner, and the tt column comes from the clkgen bench on the schematic
