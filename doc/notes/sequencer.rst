@@ -46,7 +46,8 @@ Unknown outputs counted where none were
 The first sweep of the reset test on a faulty copy of the RTL counted 600 unknown outputs, where
 the outputs printed at the same instants had no x in them.
 
-Cause: in Icarus 13, $isunknown on the result of an automatic function that packs the outputs
-returned true after the task around it had printed a failure.
+Cause: in Icarus 13, $isunknown on the result of an automatic function that packed the outputs
+returned true for outputs without x or z, from the first failed release on. What inside the
+simulator causes it was not traced.
 
 Fix: the outputs are packed into a continuous wire, and $isunknown reads the wire.
