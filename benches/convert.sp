@@ -22,7 +22,8 @@ rinn vinn_s vinn 500
 * 1 MHz clock with 1 ns edges, high first
 vclock clock_s 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
 rclock clock_s clk 50
-vreset rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
+* The release passes two falling-edge registers, so the first conversion starts at 2.5 us.
+vreset rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
 
 xdut vdda 0 vinp vinn vrefp vrefn ibias clk dhi dlo amp_a in_a hold dp dn weytrip
 
@@ -67,7 +68,7 @@ meas tran flag_read find v(flag) at=11.65u
 meas tran supply_current avg i(vdda) from=1.7u to=11.7u
 let code_ideal = floor(256 * (input_volts / 0.5 + 1))
 let code_error_lsb = abs(code_read - code_ideal)
-let digit_error = flag_read > 0.5 * supply_volts
+let digit_error = flag_read gt (0.5 * supply_volts)
 let power_uw = -supply_current * supply_volts * 1e6
 print code_ideal code_error_lsb digit_error power_uw
 
