@@ -5,7 +5,10 @@ Each finding below is a fault of the plan shown on a concrete case worked by han
 specification and the plan alone, before any circuit was drawn, and the plan carries its fix.
 Rows 1 to 7 come from the first pass over the plan and row 8 from a second. Rows 9 to 15 come from
 a third pass over the drawn comparator, the model, the flow and the CI budget, read beside the
-first clean-clone run. The last column names the test or run that covers each case, with its
+first clean-clone run. Rows 16 to 28 come from a pass over the built converter with both
+configurations signed off, in three parts (the comparator pair with its layout and extraction,
+the residue stage and the model, the sequencer with its flow and logic bench), beside a
+clean-clone CI run on a fresh machine. Rows 20 to 23, 27 and 28 are still open. The last column names the test or run that covers each case, with its
 result where it has run, and says where that test does not exist yet.
 
 .. list-table::
@@ -197,3 +200,70 @@ result where it has run, and says where that test does not exist yet.
      - Rows digit_error_tt and digit_error read the flag in the convert bench (0 at every
        corner and input). The planted fault swapped_comparator_reference is aimed at
        digit_error_tt and is caught.
+   * - 16
+     - The logic bench cannot fail on the sequencer's arithmetic. Its only code check is within
+       1 LSB of the input, and copies of the RTL with d9 left out of the sum, with 513 in place
+       of 512 in the rounding, or with the code taken from the running sum each gave 0 failures.
+       The first conversion after reset and the reset values are never checked.
+     - high
+     - The logic bench checks every code exactly against floor((raw + 512) / 2), clipped to
+       0..511, with raw summed from the digits that the sequencer saw at its falling edges by a
+       reference written apart from the RTL, beside the 1 LSB check. It converts an input held
+       through reset first and checks every output in reset.
+     - Row logic_code (0 misses in 10753 exact checks) and the planted fault rounding_offset,
+       which it catches with 5171 misses while logic_bench stays at 0 failures. The three slips
+       above gave 2814, 2814 and 5171 misses (sequencer document).
+   * - 17
+     - rst_n enters the falling-edge registers directly, so a release inside an edge's setup
+       and hold window can leave the cycle counter between two states and flag a shortened
+       conversion valid.
+     - medium
+     - Reset asserts at once and releases through two falling-edge registers inside the
+       sequencer, and the datasheet's pin table says so. The first conversion starts at the
+       third falling edge after the release.
+     - Row logic_release: the reset test releases rst_n 41 times from 2 ns before to 2 ns after
+       a falling edge and checks each whole first conversion (0 failures, 24 of 41 with the
+       rounding fault). The convert bench releases at 0.2 us for a first conversion at 2.5 us.
+   * - 18
+     - The routed sequencer is judged by the platform's minimal rule deck alone, with no LVS and
+       no simulation of the routed netlist.
+     - medium
+     - The flow bench runs the kit's maximal KLayout deck, with the fifteen whole-chip density
+       rules named one by one, the kit's KLayout LVS deck on the routed GDS against its netlist,
+       and the reset test and the logic bench on the routed netlist with the standard cells'
+       Verilog models in Icarus.
+     - Rows flow_route (maximal deck counted), flow_lvs, flow_gate_logic, flow_gate_code,
+       flow_gate_reset and flow_gate_release, all 0; each was made to fail by a slip in a copy of
+       the routed netlist or GDS (sequencer document).
+   * - 19
+     - The eight convert inputs sit half an LSB from the ideal code edges, so an ideal stage
+       agrees with the transistors' codes as well as the fitted model does.
+     - high
+     - The convert bench writes the residue of every amplify phase at tt, and the model
+       predicts each from the transistor run's previous residue and digit. The limit of
+       0.97 mV moves a code edge by a quarter LSB at the input.
+     - Row agree_residue: 0.28 mV at most over the eight inputs at tt, against 0.94 mV for an
+       ideal stage and 3.54 mV and 2.47 mV for stages at G = 1.99 and D = 0.995, which fail it at
+       every input (model document).
+   * - 20
+     - The model's one die is three independent draws of the trip, gain and residue decks.
+     - low
+     - Open. It is taken up after the OTA's last change.
+     - Not covered yet.
+   * - 21
+     - The noise estimate uses 1 pF at every corner, counts the sampling switches twice and
+       leaves flicker noise out.
+     - medium
+     - Open. It is taken up after the OTA's last change.
+     - Not covered yet.
+   * - 22
+     - Bank B amplifies only digit 0 in the residue bench, so D comes from bank A alone.
+     - medium
+     - Open. It is taken up after the OTA's last change.
+     - Not covered yet.
+   * - 23
+     - The OTA settles to 1 mV in about half of the 400 ns that the row allows, so it draws
+       more current than it needs.
+     - opportunity
+     - Open. It is taken up with the OTA's last change.
+     - Not covered yet.

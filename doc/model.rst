@@ -128,6 +128,48 @@ at the first residue moves a code edge by a quarter LSB, and the limit is that f
 down. A stage whose G is off by 0.002 gives 0.9 mV at a 0.45 V residue, which is about what the
 ideal stage shows at tt.
 
+The figures below come from one run of the convert bench at tt (``signoff sim
+signoff/weytrip.toml convert --corner tt``, the blocks as schematics with the comparator pair
+extracted). The fitted stage had G = 1.9979, D = 0.99938 and Vos = 0.003 mV, and model and
+transistors gave the same code at all eight inputs.
+
+=========== ====== ============ ============ ============== =============
+input (V)   code   fitted (mV)  ideal (mV)   G = 1.99 (mV)  D = 0.995 (mV)
+=========== ====== ============ ============ ============== =============
+-0.47168    15     0.276        0.937        3.536          2.464
+-0.31348    95     0.197        0.532        2.293          2.384
+-0.13184    188    0.056        0.238        1.905          2.234
+-0.02051    245    0.066        0.273        1.591          2.138
++0.03418    273    0.072        0.211        1.839          2.152
++0.12207    318    0.135        0.383        1.968          2.156
++0.29004    404    0.191        0.472        2.113          2.378
++0.45605    489    0.280        0.903        3.342          2.467
+=========== ====== ============ ============ ============== =============
+
+The fitted stage stays within 0.28 mV of the transistors, under a third of the limit. A stage at
+either lower limit of the residue rows fails the row at every input (1.59 mV and more). The codes
+of the same stages below come from the model bench (weytrip.model.simulate at each input, no
+noise) with the block figures of that run and only G or D changed.
+
+=========== =========== ====== ====== ========= ==========
+input (V)   transistor  fitted ideal  G = 1.99  D = 0.995
+=========== =========== ====== ====== ========= ==========
+-0.47168    15          15     14     16        13
+-0.31348    95          95     95     96        95
+-0.13184    188         188    188    188       188
+-0.02051    245         245    245    245       245
++0.03418    273         273    273    273       273
++0.12207    318         318    318    318       319
++0.29004    404         404    404    403       405
++0.45605    489         489    489    487       490
+=========== =========== ====== ====== ========= ==========
+
+The limit stages miss by 2 LSB at the outermost inputs, so the row agree fails for them there
+too, and by at most 1 LSB at the six inner inputs, where only the residue row catches them. The
+ideal stage passes both rows, with 0.94 mV at the largest input and a code 1 LSB off at
+-0.47168 V, since the drawn stage is within 0.1% of it. The row therefore catches a model
+whose gain or DAC step is off by a few tenths of a percent, and not the last 0.1%.
+
 The stage does not cancel the OTA offset, so each mV of stage offset moves the codes by about
 one LSB, and a model fed from another mismatch draw than the transistors would disagree for that
 reason alone. At other corners and in the mismatch runs the script prints no figure and says

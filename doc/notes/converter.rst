@@ -39,7 +39,8 @@ summing nodes and the floating bank have no DC path, and whether Newton found a 
 depended on the run length.
 
 Fix: the bench ramps every source up from zero over 1 us and starts the transient from zero
-(uic), holds the sequencer in reset until 3.2 us, and converts from 3 to 13 us. The selects reach
+(uic), and holds the sequencer in reset until the clock and the bias have settled (the
+conversion started at 3.5 us, and since the synchroniser at 2.5 us). The selects reach
 the mdac through 1 kOhm, the output resistance of the sequencer's drivers. The power-up also
 exercises the bias block's start-up in every convert run.
 
@@ -69,3 +70,76 @@ Fix: the bench delays the sequencer's clock by 1 ns and its outputs so that the 
 half swing about 2 ns after clk falls, the limits that the sequencer's flow is to be held to.
 In the full sign-off run on the schematic the codes at tt, slow and fast stay within 1 LSB of
 the ideal codes.
+
+Illegal-digit flag read as a voltage
+------------------------------------
+
+When the convert bench moved its measures into a .control block, every run left an empty file
+named 0.5 in its folder, and digit_error was printed as the voltage on flag.
+
+Cause: in a control line ``>`` redirects the command's output, so ``let digit_error = flag_read >
+0.5 * supply_volts`` assigned flag_read and sent the rest to a file. The row still read 0 with
+flag low, but it would have read 1.2 with flag high, not 1.
+
+Fix: the comparison is written with ``gt``, which the control language reads as an operator.
+
+Convert bench time step and start
+---------------------------------
+
+The convert bench cost 194 to 197 s of CPU a run, and CI makes 27 runs of it.
+
+Fix: the conversion starts 1 us earlier, at 2.5 us, 1.5 us after the end of the supply ramp,
+which the startup row shows to be enough for every bias (1.49 us), and the transient takes a
+maximum step of 20 ns in place of the 2 ns that its print step implied. The first cuts the run
+from 12.7 to 11.7 us and the second the number of time points. One run of the committed deck at
+tt and +0.03418 V with ``rusage all`` took 154 s on its own, 20,042 time points (6,051 of them
+rejected), and spent 90% of its analysis time loading the device models, so the solver itself is
+not the lever.
+
+Both were kept because every row's figure stays within the resolution at which it is printed.
+The committed deck was run against the deck before the change (rst_n released at 1.2 us, so the conversion starts at 3.5 us through
+the same synchroniser, a 12.7 us transient with no maximum step, the code read at
+12.65 us and the supply averaged from 2.7 to 12.7 us) with ``signoff sim signoff/weytrip.toml
+convert`` at each corner, which also runs the three mismatch seeds there. All 27 runs of the
+rows, and the 6 seeded runs at slow and fast that the command adds, gave the same code and the
+same illegal-digit flag. Power moved by -0.020 to -0.023 uW at tt, the corner of the power
+rows, within the 0.1 uW to which they are given, by -0.11 uW at slow and by -0.006 to -0.012 uW
+at fast. One run at tt and +0.03418 V with the earlier start and no maximum step gave
+54.850 uW, so 0.004 uW of the change at tt is the step and the rest the start. The rows of the
+agreement read the same runs and have no earlier figure (model document).
+
+====== ========= ==== =========== ========== =========== ========== ================= ================
+corner input (V) seed code before code after flag before flag after power before (uW) power after (uW)
+====== ========= ==== =========== ========== =========== ========== ================= ================
+tt     -0.47168       15          15         0           0          54.878            54.857
+tt     -0.31348       95          95         0           0          54.871            54.851
+tt     -0.13184       188         188        0           0          54.878            54.857
+tt     -0.02051       245         245        0           0          54.876            54.854
+tt     +0.03418       273         273        0           0          54.876            54.854
+tt     +0.12207       318         318        0           0          54.874            54.854
+tt     +0.29004       404         404        0           0          54.879            54.859
+tt     +0.45605       489         489        0           0          54.881            54.858
+tt     +0.03418  1    273         273        0           0          57.294            57.274
+tt     +0.03418  2    275         275        0           0          56.886            56.864
+tt     +0.03418  3    271         271        0           0          54.865            54.842
+slow   -0.47168       15          15         0           0          48.670            48.557
+slow   -0.31348       95          95         0           0          48.662            48.550
+slow   -0.13184       188         188        0           0          48.664            48.552
+slow   -0.02051       245         245        0           0          48.665            48.553
+slow   +0.03418       273         273        0           0          48.664            48.551
+slow   +0.12207       318         318        0           0          48.661            48.550
+slow   +0.29004       404         404        0           0          48.669            48.558
+slow   +0.45605       489         489        0           0          48.672            48.559
+fast   -0.47168       14          14         0           0          62.453            62.443
+fast   -0.31348       95          95         0           0          62.453            62.447
+fast   -0.13184       188         188        0           0          62.463            62.451
+fast   -0.02051       245         245        0           0          62.462            62.454
+fast   +0.03418       273         273        0           0          62.460            62.452
+fast   +0.12207       318         318        0           0          62.455            62.447
+fast   +0.29004       404         404        0           0          62.468            62.458
+fast   +0.45605       489         489        0           0          62.460            62.449
+====== ========= ==== =========== ========== =========== ========== ================= ================
+
+Each set of runs took 5 runs at once on 5 cores. Before the change a run took 197, 195 and
+194 s of CPU at tt, slow and fast, and after it 162 s at slow and 176 s at fast (the tt runs
+after the change also ran the agreement and are not comparable).

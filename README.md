@@ -11,8 +11,11 @@ has no ladder and the comparators draw no static current.
     make setup
     make check
 
-`make setup` installs what the project uses (Python packages from requirements.txt, and g++ and
-make where they are missing). `make check` builds everything from source (netlists, the sequencer's
+`make setup` installs what the project uses: g++ and make where they are missing, and a virtual
+environment in .venv inside the clone (Debian's python3-venv first, where the system's python3
+lacks it) with the Python packages of requirements.txt. The system's python3 refuses pip outside a
+virtual environment. Every make target puts .venv/bin first on PATH, so the post scripts and
+command benches that signoff starts run the same Python. `make check` builds everything from source (netlists, the sequencer's
 co-simulation library, the comparator layout, and the real-number model and logic bench in
 Verilator), runs the tests, prints the project's own measure
 of two kit rules on the drawn comparator, then runs `signoff run` on each configuration in
