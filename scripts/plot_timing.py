@@ -16,8 +16,8 @@ from weytrip import convert, ngspice, raw  # noqa: E402
 
 VIN = 0.29004
 VDD = 1.2
-START_S = 2.8e-6
-CODE_AT_S = 12.65e-6
+START_S = 1.8e-6
+CODE_AT_S = 11.65e-6
 THRESHOLD_MV = 125.0
 SIGNALS = ("v(clk)", "v(dhi)", "v(dlo)", "v(xdut.outp)", "v(xdut.outn)", "v(valid)")
 
@@ -27,17 +27,16 @@ class TimingError(ValueError):
 
 
 def timing_deck(bench):
-    """The convert deck with clk saved as well, and its transient run from .control so that the
-    saved vectors can be written. ngspice refuses .meas in batch mode with a raw file on its command
-    line, and a .control section beside a .tran line would run the transient twice."""
+    """The convert deck with clk saved as well, and every saved vector written after its transient."""
     lines = bench.read_text().split("\n")
     saves = [index for index, line in enumerate(lines) if line.startswith(".save ")]
-    transients = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
-    if len(saves) != 1 or len(transients) != 1:
-        raise TimingError(f"{bench} has {len(saves)} .save and {len(transients)} .tran lines, not one of each")
+    transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    writes = [index for index, line in enumerate(lines) if line.startswith("write ")]
+    if len(saves) != 1 or len(transients) != 1 or len(writes) != 1:
+        raise TimingError(f"{bench} has {len(saves)} .save, {len(transients)} tran and {len(writes)} write lines, "
+                          "not one of each")
     lines[saves[0]] += " v(clk)"
-    analysis = lines[transients[0]][1:]
-    lines[transients[0]] = "\n".join([".control", analysis, "write conversion.raw", ".endc"])
+    lines[writes[0]] = "write conversion.raw"
     return "\n".join(lines)
 
 
@@ -82,9 +81,9 @@ def draw(time, table, code, path):
     axes[3].set_ylim(-560, 560)
     for level in (-THRESHOLD_MV, THRESHOLD_MV):
         axes[3].axhline(level, color="red", linestyle="--", linewidth=0.7)
-    # conversion cycles from the first rising clk edge after reset, at 3 us
+    # conversion cycles from the third falling clk edge after the release, at 2.5 us
     for cycle in range(1, 11):
-        axes[0].text(cycle + 2.5, VDD + 0.35, str(cycle), ha="center", fontsize=8)
+        axes[0].text(cycle + 1.5, VDD + 0.35, str(cycle), ha="center", fontsize=8)
     axes[0].text(1e6 * START_S, VDD + 0.35, "cycle", ha="left", fontsize=8)
     axes[0].set_title(f"convert bench at tt, 1.2 V, 27 C, vin = {VIN:+.5f} V, code {code} (ideal "
                       f"{convert.ideal_code(VIN)})\nschematic with the extracted comparator pair", fontsize=9, pad=14)

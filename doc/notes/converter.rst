@@ -96,17 +96,17 @@ tt and +0.03418 V with ``rusage all`` took 154 s on its own, 20,042 time points 
 rejected), and spent 90% of its analysis time loading the device models, so the solver itself is
 not the lever.
 
-Both were kept because every row's figure stays within the resolution at which it is printed.
-The committed deck was run against the deck before the change (rst_n released at 1.2 us, so the conversion starts at 3.5 us through
-the same synchroniser, a 12.7 us transient with no maximum step, the code read at
-12.65 us and the supply averaged from 2.7 to 12.7 us) with ``signoff sim signoff/weytrip.toml
-convert`` at each corner, which also runs the three mismatch seeds there. All 27 runs of the
-rows, and the 6 seeded runs at slow and fast that the command adds, gave the same code and the
-same illegal-digit flag. Power moved by -0.020 to -0.023 uW at tt, the corner of the power
-rows, within the 0.1 uW to which they are given, by -0.11 uW at slow and by -0.006 to -0.012 uW
-at fast. One run at tt and +0.03418 V with the earlier start and no maximum step gave
-54.850 uW, so 0.004 uW of the change at tt is the step and the rest the start. The rows of the
-agreement read the same runs and have no earlier figure (model document).
+Both were kept because every row's figure stays within the resolution at which it is printed. The
+committed deck was run against the deck before the change (rst_n released at 1.2 us, so the
+conversion starts at 3.5 us through the same synchroniser, a 12.7 us transient with no maximum
+step, the code read at 12.65 us and the supply averaged from 2.7 to 12.7 us) with ``signoff sim
+signoff/weytrip.toml convert`` at each corner, which also runs the three mismatch seeds there. All
+27 runs of the rows, and the 6 seeded runs at slow and fast that the command adds, gave the same
+code and the same illegal-digit flag. Power moved by -0.020 to -0.023 uW at tt, the corner of the
+power rows, within the 0.1 uW to which they are given, by -0.11 uW at slow and by -0.006 to -0.012
+uW at fast. One run at tt and +0.03418 V with the earlier start and no maximum step gave 54.850
+uW, so 0.004 uW of the change at tt is the step and the rest the start. The rows of the agreement
+read the same runs and have no earlier figure (model document).
 
 ====== ========= ==== =========== ========== =========== ========== ================= ================
 corner input (V) seed code before code after flag before flag after power before (uW) power after (uW)
@@ -143,3 +143,9 @@ fast   +0.45605       489         489        0           0          62.460      
 Each set of runs took 5 runs at once on 5 cores. Before the change a run took 197, 195 and
 194 s of CPU at tt, slow and fast, and after it 162 s at slow and 176 s at fast (the tt runs
 after the change also ran the agreement and are not comparable).
+
+The same maximum step was tried on the residue deck, which each agreement and each corner of the
+model bench runs. ``signoff sim signoff/weytrip.toml residue --corner tt`` took 92 s as committed
+and 76 s with a 20 ns maximum step, but the fit moved from G = 1.997942, D = 0.999375 and
+Vos = +0.0029 mV to G = 1.997994, D = 0.999406 and Vos = -0.0002 mV, beyond the resolution at
+which the model bench prints them, so the residue deck keeps its step.
