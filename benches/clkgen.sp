@@ -62,7 +62,7 @@ rdp dp_s dp 1k
 rdn dn_s dn 1k
 
 .save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(lat)
-+ v(xmdac.p2l) i(vclock_supply) i(vanalog_supply)
++ v(xmdac.p2l) v(xcmp.p1d) v(xcmp.p1db) i(vclock_supply) i(vanalog_supply)
 
 .control
 tran 1n 3.7u uic
@@ -93,6 +93,7 @@ meas tran fall_p2e when v(p2e)=$&half rise=1 td=3.4u
 meas tran fall_p2eb when v(p2eb)=$&half fall=1 td=3.4u
 meas tran fall_p2 when v(p2)=$&half rise=1 td=3.4u
 meas tran fall_p2b when v(p2b)=$&half fall=1 td=3.4u
+meas tran fall_p1d when v(xcmp.p1d)=$&half fall=1 td=3.4u
 
 * A phase is off once both of its gate signals have crossed, and on once either has.
 let pair = vector(2)
@@ -130,9 +131,11 @@ let quad[3] = fall_p2b
 let p1_to_p2_ns = (vecmin(quad) - p1_off) * 1e9
 let clk_to_p2_ns = (vecmin(quad) - fall_clk) * 1e9
 let fall_sequence_ns = (vecmax(quad) - fall_clk) * 1e9
+let p1_to_p1d_ns = (fall_p1d - p1_off) * 1e9
+let p1d_to_p2_ns = (vecmin(quad) - fall_p1d) * 1e9
 
 * least margin against each minimum separation
-let slack = vector(8)
+let slack = vector(9)
 let slack[0] = p2e_to_lat_ns
 let slack[1] = lat_to_p2_ns - 3
 let slack[2] = p2_to_p1_ns - 1
@@ -141,13 +144,14 @@ let slack[4] = p1e_to_p1_ns - 0.5
 let slack[5] = p1_to_p2_ns - 1
 let slack[6] = clk_to_p2_ns - 4
 let slack[7] = p2l_to_p1_ns
+let slack[8] = p1d_to_p2_ns - 1
 let margin_ns = vecmin(slack)
 
 meas tran clock_current avg i(vclock_supply) from=2.5u to=3.5u
 let clock_power_uw = -clock_current * supply * 1e6
 
 print p2e_to_lat_ns lat_to_p2_ns p2_to_p1_ns clk_to_lat_ns p1e_to_p1_ns p1_to_p2_ns clk_to_p2_ns
-print p2l_to_p1_ns rise_sequence_ns fall_sequence_ns clock_power_uw
+print p2l_to_p1_ns p1_to_p1d_ns p1d_to_p2_ns rise_sequence_ns fall_sequence_ns clock_power_uw
 print margin_ns
 .endc
 .end

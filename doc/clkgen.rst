@@ -84,31 +84,44 @@ edge). The edges are read at 50% of the supply after clk rises at 3 us and falls
 phase counts as off once both of its gate signals have crossed, and as on once either has.
 clkgen.margin_ns is the least margin of the separations below against their minimum.
 
-All figures come from the schematic, from ``signoff sim signoff/weytrip.toml clkgen --corner
+The clock generator, mdac, OTA and bias block are schematics, and the comparator pair is its
+extracted layout. The figures come from ``signoff sim signoff/weytrip.toml clkgen --corner
 CORNER`` (the last two columns with ``--corner fast --at temp=-40`` and ``--corner fast --at
-vdd=1.08``, run once outside CI at the crossings of the specification's ranges). Times in ns.
+vdd=1.08``, run outside CI at the crossings of the specification's ranges), with the drawn
+comparator pair of M36 = 0.3u / 3u and p1d on its own track. Times in ns.
 
 =============================== ======= ======= ======= ======= =============== ==============
 separation                      minimum tt      slow    fast    fast, -40 C     fast, 1.08 V
 =============================== ======= ======= ======= ======= =============== ==============
-p2e off to lat rise             0       3.29    4.35    2.76    2.10            3.54
-lat rise to p2 off              3       74.1    82.4    70.9    44.7            84.1
+p2e off to lat rise             0       3.31    4.36    2.77    2.11            3.56
+lat rise to p2 off              3       74.1    82.5    71.0    44.7            84.1
 p2 off to p1 or p1e on          1       2.71    3.65    2.25    1.75            2.93
-clk fall to lat fall            1       2.17    2.88    1.85    1.35            2.31
+clk fall to lat fall            1       2.18    2.90    1.86    1.36            2.33
 p1e off to p1 off               0.5     1.35    1.90    1.06    0.84            1.41
-p1 off to p2 or p2e on          1       7.60    10.20   6.39    4.75            8.19
-clk fall to p2 or p2e on        4       9.56    12.98   7.91    6.04            10.20
-mdac p2l fall to p1 or p1e on   0       1.73    2.25    1.48    1.12            1.89
-clkgen.margin_ns                0       0.846   1.401   0.555   0.339           0.909
-clock generator power (uW)              1.55    1.05    2.57    2.01            1.51
-time per run (s)                        34      32      33      36              34
+p1 off to p2 or p2e on          1       7.62    10.24   6.40    4.76            8.20
+clk fall to p2 or p2e on        4       9.59    13.02   7.92    6.05            10.22
+mdac p2l fall to p1 or p1e on   0       1.73    2.25    1.47    1.12            1.89
+p1d fall to p2 or p2e on        1       2.60    4.02    1.94    1.40            2.38
+clkgen.margin_ns                0       0.848   1.401   0.557   0.339           0.912
+p1 off to p1d fall                      5.02    6.22    4.46    3.36            5.82
+clock generator power (uW)              1.56    1.07    2.58    2.03            1.52
+time per run (s)                        42      42      40      40              36
 =============================== ======= ======= ======= ======= =============== ==============
 
+p1d is the comparator pair's own delayed p1, which releases the input gates (see the comparator
+pair document). Its fall is read on the extracted net xcmp.p1d, at the falling clk edge of 3.5 us,
+and must come 1 ns before phase 2 starts to move the OTA outputs. With the first drawing of the
+pair, where p1d ran beside p1db across the cell, p1d fell 9.52, 11.31 and 8.66 ns after p1 at tt,
+slow and fast, 1.07 to 2.25 ns after phase 2 had started, so the margin would have been -2.90,
+-2.07 and -3.25 ns. The time per run is that of the whole ``signoff sim`` command, with the three
+corners run at once and the two crossings at once.
+
 The least margin is always p1e to p1 at the falling edge, and it is smallest at ff and -40 C,
-where the weak stages are fastest. The row clock_order holds at every corner.
+where the weak stages are fastest. p1d to p2 is the next least, with 0.40 ns over its minimum
+at ff and -40 C. The row clock_order holds at every corner.
 
 The clock order with 20 mismatch seeds at fast and at ff, 1.32 V, -40 C, and at every crossing
 of the specification's ranges, is in the crossings document (0.306 ns at least, at ff, 1.32 V,
--40 C).
+-40 C). Those runs were made before the bench read p1d, and were not repeated.
 
 Not run: an extracted layout of the clock generator, which stays a schematic.

@@ -18,11 +18,11 @@ their local buffers make latd (lat delayed) and p1d (p1 held past its falling ed
 
 When clk falls, p1 and then lat fall. The tail switches M15 and M16 open, latd falls, and M9 to
 M14 pull the latch outputs and nodes A and B to vdda. The input gates are still held at vrefp by
-M21 to M24, and they are released when p1d falls, about 5 ns after p1 (7.0 ns after clk at tt,
-8.5 ns at slow, 6.2 ns at fast). This is after the latch reset has kicked the gates and before p2
-starts to move the OTA outputs (9.6, 13.1 and 7.9 ns after clk). These times come from a
-transient of the clock generator driving cmp_pair with the first-cut sizes, outside the project's
-benches. From then on C1 and C2 carry the change of the OTA outputs onto the floating gates,
+M21 to M24, and they are released when p1d falls, 5.0 ns after p1 at tt, 6.2 ns at slow and 4.5 ns
+at fast (7.0, 9.0 and 6.0 ns after clk). This is after the latch reset has kicked the gates and
+at least 1.9 ns before p2 starts to move the OTA outputs (9.6, 13.0 and 7.9 ns after clk). These
+times come from the clkgen bench, which drives the extracted pair from the clock generator (see
+the clock generator document). From then on C1 and C2 carry the change of the OTA outputs onto the floating gates,
 0.85 of it at slow, and the stored reset level keeps both pairs at one common mode whatever the
 input common mode is.
 
@@ -93,7 +93,7 @@ M31, M32      nmos,    0.3u / 2u,     1    lat inverter with a slow pull-down
 M33, M34      nmos,    1u, 2u /       1    latd driver
               pmos     0.13u
 M35, M36      nmos,    1u / 0.13u,    1    p1 inverter with a slow pull-up
-              pmos     0.3u / 4u
+              pmos     0.3u / 3u
 M37, M38      nmos,    0.5u, 1u /     1    p1d driver
               pmos     0.13u
 ============= ======== ============== ==== ==================================================
@@ -283,14 +283,24 @@ wiring capacitance on the net, coupling included; lo is the mirror of hi):
 ========= ============ ========= ============
 net       wiring (fF)  net       wiring (fF)
 ========= ============ ========= ============
-gp_hi     7.82         gn_hi     7.61
+gp_hi     7.84         gn_hi     7.62
 a_hi      7.63         b_hi      7.63
 outa_hi   8.21         outb_hi   8.22
 lat       9.50         vtail     22.36
-latd      9.21         dhi, dlo  2.42
+latd      9.16         dhi, dlo  2.42
+p1d       10.46        p1db      8.84
 ========= ============ ========= ============
 
 The schematic's former estimates were 4 fF on lat and 2 fF on vtail.
+
+p1d and p1db switch in opposite directions while the gates are released, and p1db rises only
+through the weak M36, so any capacitance between them slows the release. In the first drawing
+the p1d track ran 0.5 um from p1db across the whole cell, with 7.91 fF between them, and p1d fell
+8.66 ns after p1 at fast against 4.75 ns on the schematic, after p2 had started. The p1d track
+now lies 1.8 um above p1db, at y = 38.3 um over the reset switches, and its centre riser at
+x = 35.9 um, which leaves 2.02 fF between them. The track reaches past the C1 island as well as
+the C2 one, so gp and gn each pass under it once. M36 was then shortened from 4u to 3u on the
+extracted netlist, and p1d now falls 4.46 ns after p1 at fast (clkgen bench, extracted pair).
 
 Extracted against schematic. Trip figures come from ``signoff sim signoff/weytrip.toml trip
 --corner CORNER`` with ``--samples 0 --at dvcm=0`` for the nominal trips and ``--samples 40`` for

@@ -384,8 +384,8 @@ track 32.8 [column m21 s] 24
 # reset gates
 foreach name {m23 m24} { gate $name 36.5 }
 track 36.5 10 24
-foreach name {m21 m22} { gate $name 37.0 }
-track 37.0 7.4 24
+foreach name {m21 m22} { gate $name 38.3 }
+track 38.3 2.6 24
 
 # C1 and C2 top plates down to gp and gn through a metal5 island
 foreach {x y} {6.6 31.8 17.4 30.8} {
@@ -431,7 +431,7 @@ device lat_slow sg13_lv_nmos w 0.3 l 2
 device inverter_n sg13_lv_nmos w 1 l 0.13
 device driver_n sg13_lv_nmos w 0.5 l 0.13
 device inverter_p sg13_lv_pmos w 1 l 0.13
-device p1_slow sg13_lv_pmos w 0.3 l 4
+device p1_slow sg13_lv_pmos w 0.3 l 3
 
 # centre column from x=24 to 36, with M34 drawn as two w=1 pieces
 put m31 lat_slow 25.8 9.25 v
@@ -456,7 +456,7 @@ track 0.8 24 36
 track 12.45 24 36
 track 32.8 24 36
 track 36.5 24 36
-track 37.0 24 36
+track 38.3 24 36
 rect m5 24 48.8 36 49.4
 rect m5 24 42.7 36 44.7
 
@@ -490,7 +490,7 @@ sd m35 d 10.85
 gate m38 10.85
 track 10.85 [column m35 d] 34.8 32.9
 sd m37 d 11.45
-track 11.45 [column m37 d] 33.9
+track 11.45 [column m37 d] 35.9
 gate m36 11.45
 track 11.45 29.9 30.8
 link 29.9 6.0 11.45
@@ -504,14 +504,14 @@ sd m32 d 16.15
 track 16.15 24.3 [column m32 d]
 link 24.3 10.35 16.15
 sd m38 d 16.15
-track 16.15 33.9 [column m38 d]
+track 16.15 [column m38 d] 35.9
 foreach name {m34_a m34_b} { sd $name d 16.65 }
 track 16.65 [column m34_a d] [column m34_b d] 26.9
 link 26.9 12.45 16.65
 sd m36 d 17.15
 track 17.15 [column m36 d] 32.9
 link 32.9 6.0 10.85 17.15 36.5
-link 33.9 11.45 16.15 37.0
+link 35.9 11.45 16.15 38.3
 
 # vss between the two substrate tie strips
 stack 31.5 9.8
@@ -547,7 +547,7 @@ foreach {name x y} {
     gp_hi 8.5 31.8     gp_lo 51.5 31.8
     gn_hi 12 30.8      gn_lo 48 30.8
     latd 30 12.45      latm 26 10.35
-    p1d 30 37.0        p1db 30 36.5
+    p1d 30 38.3        p1db 30 36.5
 } { pin $name m3 $x $y }
 
 select top cell

@@ -352,8 +352,8 @@ C {lab_pin.sym} 2620 -230 0 0 {name=l_m35_d lab=p1db}
 C {lab_pin.sym} 2580 -200 0 0 {name=l_m35_g lab=p1}
 C {lab_pin.sym} 2620 -170 0 0 {name=l_m35_s lab=vss}
 C {lab_pin.sym} 2620 -200 0 0 {name=l_m35_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=M36 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {slow 0.3u/4u pull-up: the gate reset ends 5 ns after p1 falls, past the latch reset and before p2} 2650 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=M36 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slow 0.3u/3u pull-up: the drawn gate reset ends 4.5 to 6.3 ns after p1 falls, past the latch reset and 1 ns before p2} 2650 -460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -370 0 0 {name=l_m36_d lab=p1db}
 C {lab_pin.sym} 2580 -400 0 0 {name=l_m36_g lab=p1}
 C {lab_pin.sym} 2620 -430 0 0 {name=l_m36_s lab=vdda}

@@ -196,3 +196,20 @@ its instance name, and the extracted netlist renumbers the devices, so that prob
 Fix: the bench prints the tails' drain voltages from the labelled nets tin and tref, which the
 extracted netlist keeps. Vds - Vdsat from the earlier schematic runs stays in the comparator
 document.
+
+Gate release after p2 on the drawn layout
+-----------------------------------------
+
+With p1d added to the clkgen bench's slack list (release at least 1 ns before phase 2), the
+extracted pair gave a margin of -2.90, -2.07 and -3.25 ns at tt, slow and fast. p1d fell 9.52,
+11.31 and 8.66 ns after p1, against 4.75 ns on the schematic at fast, so the input gates were
+still held while the OTA outputs began to move.
+
+Cause: p1d ran 0.5 um from p1db across the whole cell, 7.91 fF between the two. p1db rises through
+the weak 0.3u / 4u pull-up M36, and the falling p1d pulled it back through that capacitance.
+
+Fix: the p1d track moved from y = 37.0 to 38.3 um and its centre riser from x = 33.9 to 35.9 um,
+which left 2.02 fF and p1d 6.90, 8.42 and 6.16 ns after p1, still short at tt and fast. M36 was
+then shortened to 3u on the extracted netlist, and p1d now falls 5.02, 6.22 and 4.46 ns after p1,
+1.94 ns or more before phase 2. The margin is back to 0.848, 1.401 and 0.557 ns, set by p1e to p1
+as before, and at ff, 1.32 V, -40 C p1d leaves 0.40 ns over its minimum. DRC and LVS stay clean.
