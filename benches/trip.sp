@@ -40,8 +40,11 @@ xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
 .ends
 
-* inputs equal in phase 1, differential from 10 ns into phase 2 until p1 rises
-vcm_source common 0 {vcm+dvcm}
+* inputs equal at vcm in phase 1, differential and shifted by dvcm from 10 ns into phase 2
+* The common mode steps with the differential input at 30 ns, 1.8 ns or more after p1d has
+* released the input gates at every corner, because C1 and C2 reject a common mode that is already
+* there while the gates are reset.
+vcm_source common 0 pulse({vcm} {vcm+dvcm} 30n 1n 1n 570n 1u)
 vpos_source inp_s common pulse(0 0 30n 1n 1n 570n 1u)
 vneg_source common inn_s pulse(0 0 30n 1n 1n 570n 1u)
 rinp inp_s inp 500

@@ -22,9 +22,10 @@ M21 to M24, and they are released when p1d falls, 5.0 ns after p1 at tt, 6.2 ns 
 at fast (7.0, 9.0 and 6.0 ns after clk). This is after the latch reset has kicked the gates and
 at least 1.9 ns before p2 starts to move the OTA outputs (9.6, 13.0 and 7.9 ns after clk). These
 times come from the clkgen bench, which drives the extracted pair from the clock generator (see
-the clock generator document). From then on C1 and C2 carry the change of the OTA outputs onto the floating gates,
-0.85 of it at slow, and the stored reset level keeps both pairs at one common mode whatever the
-input common mode is.
+the clock generator document). From then on C1 and C2 carry the change of the OTA outputs onto the
+floating gates, 0.85 of it at slow. A common mode that is already there during the reset is stored
+on C1 and C2 and never reaches the pairs, but a common-mode change after the release does (see
+Input common mode below).
 
 When clk rises, lat rises and the tail switches close. latd follows late (M31 is a weak
 pull-down), so A and B are held at vdda while the tail currents start and both pairs begin in
@@ -163,7 +164,9 @@ The figures below come from the schematic with its estimated wire loads, as it w
 layout, from ``signoff sim signoff/weytrip.toml BENCH --corner
 CORNER`` (trip with ``--samples 0 --at dvcm=-0.1,0,0.1`` for the nominal trips and ``--samples 10``
 for mismatch, seed as signoff draws it, and ``--samples 40 --seed 1`` at tt). Time per run is the
-ngspice run of one sample. Trip runs ran three at a time, decision runs one at a time.
+ngspice run of one sample. Trip runs ran three at a time, decision runs one at a time. The bench
+then held the common mode through the gates' reset, so the dvcm row shows the reset at work and
+not the pairs' response to a common-mode step.
 
 ========================================== ============ ============ ============
 figure                                     tt           slow         fast
@@ -203,8 +206,10 @@ generator's output drivers (W = 1u and 2u), fed with 0.3 ns edges and timed as t
 generator's outputs at tt, where p1 falls 1.9 ns and lat 2.2 ns after clk falls, and lat rises
 3.9 ns and p1 81 ns after clk rises. Each line carries 10 fF of wiring. The whole clock generator costs four
 times as much per decision and would put the trip bench far over its 5 s. The inputs are driven
-through 500 ohm with 1 ns edges. They are equal in phase 1 and step to the test input 10 ns into
-phase 2, and return when p1 rises. vrefp and vrefn come straight from the bench sources (see the
+through 500 ohm with 1 ns edges. They are equal at VCM in phase 1 and step to the test input 10
+ns into phase 2 (30 ns into the cycle), and return when p1 rises. In the trip bench their common
+mode steps by dvcm at the same time, which is 1.8 ns or more after p1d has released the gates at
+every corner (p1d falls 27.0, 28.2 and 26.4 ns into the cycle at tt, slow and fast). vrefp and vrefn come straight from the bench sources (see the
 design notes), and ibias has 1 pF of pin load.
 
 A bench is one continuous transient at 1 MHz. It stops 116 ns after each rising lat edge, reads the
@@ -213,7 +218,7 @@ decision after a reset. In the trip bench the stop fires at or after its time, a
 with a corner 1 ns ahead of every rising lat edge brings the solver to that edge in short steps.
 Both guard against breakpoints that ngspice drops after a resume (see the design notes). The
 operating point is taken with clk high and the gates reset. It uses ngspice's transient solution
-(4 us in 20 ns steps), because Newton and gmin stepping fail on the decided latch in about half of
+(4 us in 10 ns steps), because Newton and gmin stepping fail on the decided latch in about half of
 the mismatch samples.
 
 The trip bench searches each comparator in turn. A search starts at its expected trip (+125 mV
@@ -338,6 +343,45 @@ on Metal3, with no neighbour within 0.96 um over a run above 1 um, and six on Me
 space to a neighbour is 0.50 um against 0.24 um. The kit's DRC deck, run by
 signoff, finds no error, and LVS matches (72 devices, 38 nets).
 
+Input common mode
+-----------------
+
+The rows trip_hi and trip_lo are judged at dvcm = -0.1, 0 and +0.1 V. The trip bench used to add
+dvcm to the inputs for the whole run, so the shifted common mode was already on the inputs while
+p1d held the gates at vrefp, and C1 and C2 stored it. The trips then moved by at most 0.5 mV
+over dvcm, which is the reset working as designed and says nothing about the pairs. In the bench
+now committed the common mode steps by dvcm together with the differential input, after the
+release, as the OTA outputs move in phase 2.
+
+Both columns come from ``signoff sim signoff/weytrip.toml trip`` on the extracted layout with p1d
+on its own track and M36 = 0.3u / 3u (40 samples at each corner and dvcm, seeds as signoff draws
+them, 360 runs each). Before is the bench with the common mode held through the reset, after is
+the bench with the step. Each figure is abs(mean) + 3 sigma of the trip error in mV, as the rows
+judge it, and the mean error is given for the bench with the step.
+
+======= ====== ========= ========= ========== ========= ========= ==========
+corner  dvcm   trip_hi   trip_hi   hi mean    trip_lo   trip_lo   lo mean
+        (V)    before    after     after      before    after     after
+======= ====== ========= ========= ========== ========= ========= ==========
+tt      -0.1   18.5      21.0      -8.7       20.6      22.4      +8.0
+tt      0      18.0      18.0      -4.6       20.5      20.5      +4.5
+tt      +0.1   17.9      15.8      +1.2       20.0      18.7      -1.1
+slow    -0.1   27.0      21.2      +2.6       26.2      20.6      -4.4
+slow    0      27.0      27.0      +7.9       26.1      26.1      -9.2
+slow    +0.1   27.3      37.7      +16.7      27.4      38.6      -18.0
+fast    -0.1   14.5      16.4      -3.4       19.1      19.4      +2.9
+fast    0      14.4      14.4      -1.4       19.0      19.0      +1.4
+fast    +0.1   14.5      17.2      +3.0       18.9      21.5      -2.4
+======= ====== ========= ========= ========== ========= ========= ==========
+
+A rising common mode moves both trips outward, by 4 to 6 mV for +0.1 V at tt and fast and 9 mV
+at slow, and a falling one moves them inward by 2 to 5 mV. The step moves the input pair's tail
+node with it, by 50 to 58 mV at slow for 0.1 V, while the reference pair stays at its own level. The worst point is
+now slow at dvcm = +0.1 V, with 37.7 mV for trip_hi and 38.6 mV for trip_lo against the limit of
+60 mV, where the held common mode gave 27.3 and 27.4 mV. The least drain voltage of the input
+tail M5 falls to 230 mV at slow with dvcm = -0.1 V (288 mV at dvcm = 0), and that of M6 stays at
+241 mV. Both rows still hold at every corner and dvcm.
+
 Trip points against temperature
 -------------------------------
 
@@ -380,9 +424,9 @@ change                           reason
 input pair coupled through C1,   At 1.2 V a DC-coupled input pair at VCM - 0.1 V leaves M5
 C2 and reset to vrefp in phase 1 with little Vds at slow, and its current and the trip move
                                  with the input common mode. With the gates reset to vrefp
-                                 both pairs share one common mode, so the trips moved by under
-                                 1 mV over dvcm = -0.1 to +0.1 V, and M5 keeps 164 mV of
-                                 Vds - Vdsat at slow.
+                                 both pairs start from one common mode, a step of +/-0.1 V
+                                 after the reset moves the trips by 2 to 9 mV, and M5 keeps
+                                 164 mV of Vds - Vdsat at slow (schematic, no step).
 tail gates held at vtail, tails  Switching the tail gates between vss and vtail would take
 switched by M15, M16 in series   their gate charge from vtail at every lat edge and droop it
                                  during the decision. The series switches keep the lat edges

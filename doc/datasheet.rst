@@ -214,6 +214,13 @@ clock_order, convert_mismatch, convert_midscale_tt, digit_error_tt, digit_error,
 and residue_dac_step). The flow rows have no corner of their own: the flow times its slow and fast
 corners in one run, and the figure stands in the tt column.
 
+The rows trip_hi and trip_lo are the exception. They come from a later run of ``signoff sim
+signoff/weytrip.toml trip`` on the extracted pair with p1d on its own track and M36 = 0.3u / 3u,
+with a trip bench whose input common mode steps by dvcm after the gates are released. Against
+the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, and trip_lo by
++3.0, +15.3 and +2.3 mV. Most of the change at slow is the common-mode step at dvcm = +0.1 V
+(comparator pair document, Input common mode).
+
 .. list-table::
    :header-rows: 1
    :widths: 15 27 9 7 7 7 14 14
@@ -230,17 +237,17 @@ corners in one run, and the figure stands in the tt column.
      - upper trip error from +125 mV, abs(mean) + 3 sigma over 40 seeds, worst of dvcm = -0.1,
        0, +0.1 V (mV)
      - 60
-     - 21.6
-     - 24.6
-     - 19.1
+     - 21.0
+     - 37.7
+     - 17.2
      - extracted layout
      - trip
    * - trip_lo
      - lower trip error from -125 mV, as trip_hi (mV)
      - 60
-     - 19.4
-     - 23.3
-     - 19.2
+     - 22.4
+     - 38.6
+     - 21.5
      - extracted layout
      - trip
    * - decision
@@ -464,8 +471,8 @@ with PMOS reset accelerators. The changes below were needed to carry it to sg13_
        reset to vrefp in phase 1 while the OTA outputs are shorted.
      - A DC-coupled input pair at a low input common mode leaves its tail with almost no
        headroom at the slow corner, and the tail current and the trip then follow the common
-       mode. With the reset, both pairs sit at one common mode whatever the input's, and the trips
-       move by under 1 mV over an input common mode of +/-0.1 V.
+       mode. With the reset, both pairs start each decision from one common mode whatever the
+       input's. A common-mode step of +/-0.1 V after the reset moves the trips by 2 to 9 mV.
    * - The tail gates stay at vtail from the bias block, and each tail is switched by a series
        NMOS driven by lat.
      - The published circuit switches the tail gates with the latch clock. At 1.2 V the tails

@@ -213,3 +213,18 @@ which left 2.02 fF and p1d 6.90, 8.42 and 6.16 ns after p1, still short at tt an
 then shortened to 3u on the extracted netlist, and p1d now falls 5.02, 6.22 and 4.46 ns after p1,
 1.94 ns or more before phase 2. The margin is back to 0.848, 1.401 and 0.557 ns, set by p1e to p1
 as before, and at ff, 1.32 V, -40 C p1d leaves 0.40 ns over its minimum. DRC and LVS stay clean.
+
+Common-mode rows measured nothing
+---------------------------------
+
+The trip runs at dvcm = -0.1, 0 and +0.1 V gave trips within 0.5 mV of each other at every corner.
+
+Cause: the bench added dvcm to the inputs from the start of the run. The shifted common mode was
+therefore on the inputs while p1d held the gates at vrefp, C1 and C2 stored it, and the pairs
+never saw it. This is the reset doing its job, and it does not test the common-mode change that
+the OTA outputs make in phase 2, after the release.
+
+Fix: the common mode steps by dvcm together with the differential input, 30 ns into the cycle,
+which is 1.8 ns or more after p1d has fallen at every corner in the trip bench. A step of
++0.1 V now moves the trips outward by 4 to 9 mV and the worst rows to 37.7 mV (trip_hi) and
+38.6 mV (trip_lo) at slow, within the 60 mV limit (comparator pair document, Input common mode).
