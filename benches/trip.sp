@@ -31,8 +31,9 @@ cwire_p1b p1b 0 10f
 * After each resume ngspice drops a source corner that lies within 5e-5 of the maximum step
 * (2.5 ps) after an accepted point, so a 50 ns step can end just before latn falls and the next
 * step takes the whole lat edge. The marker's corner 1 ns ahead of every lat rise makes the
-* solver reach that edge in short steps. It drives nothing.
-vmark mark 0 pulse(0 {vdd} 522.8n 0.1n 0.1n 50n 1u)
+* solver reach that edge in short steps. It drives nothing. It falls slowly and ends on the next
+* p1 edge, because a sharp fall of its own cost 11 time points a cycle.
+vmark mark 0 pulse(0 {vdd} 522.8n 0.1n 498.7n 0.1n 1u)
 rmark mark 0 1meg
 
 .subckt clock_driver out in vdd vss wn=1u wp=2u
@@ -57,12 +58,12 @@ cload_dlo dlo 0 5f
 .control
 option noinit
 
-* The operating point goes straight to ngspice's transient solution, 4 us in 10 ns steps, which
-* leaves the bias settled to 1 uV. Newton, gmin and source stepping fail in about half of the
+* The operating point goes straight to ngspice's transient solution, 2 us in 10 ns steps, which
+* gives the same decisions as 4 us. Newton, gmin and source stepping fail in about half of the
 * mismatch samples at ss, because the decided latch leaves its internal nodes without current,
 * and their failed attempts cost 1 s. Steps of 100 ns stalled on one tail sizing, and steps of
 * 20 ns stopped at ibias with the drawn layout, and on the schematic without its wire loads.
-optran 0 0 0 10n 4u 0
+optran 0 0 0 10n 2u 0
 set appendwrite
 save v(inp) v(inn) v(lat) v(dhi) v(dlo)
 + v(xdut.tin_hi) v(xdut.tref_hi) v(xdut.tin_lo) v(xdut.tref_lo)

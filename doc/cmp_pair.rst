@@ -216,9 +216,10 @@ A bench is one continuous transient at 1 MHz. It stops 116 ns after each rising 
 decision, and sets the next input while the inputs are equal, so each bisection step is one clocked
 decision after a reset. In the trip bench the stop fires at or after its time, and a marker source
 with a corner 1 ns ahead of every rising lat edge brings the solver to that edge in short steps.
+The marker falls slowly and ends on the next p1 edge, so it adds no sharp corner of its own.
 Both guard against breakpoints that ngspice drops after a resume (see the design notes). The
 operating point is taken with clk high and the gates reset. It uses ngspice's transient solution
-(4 us in 10 ns steps), because Newton and gmin stepping fail on the decided latch in about half of
+in 10 ns steps, over 4 us in the decision bench and 2 us in the trip bench, because Newton and gmin stepping fail on the decided latch in about half of
 the mismatch samples.
 
 The trip bench searches each comparator in turn. A search starts at its expected trip (+125 mV
@@ -310,21 +311,26 @@ extracted netlist, and p1d now falls 4.46 ns after p1 at fast (clkgen bench, ext
 Extracted against schematic. Trip figures come from ``signoff sim signoff/weytrip.toml trip
 --corner CORNER`` with ``--samples 0 --at dvcm=0`` for the nominal trips and ``--samples 40`` for
 mismatch (worst of dvcm = -0.1, 0 and +0.1), and the decision time from ``signoff sim
-signoff/cmp_pair.toml decision --corner slow``. The schematic column is the schematic without its
-former wire loads, run the same way.
+signoff/cmp_pair.toml decision --corner slow``. The schematic rows are the schematic without its
+former wire loads, run the same way with M36 = 4u and the common mode held through the reset, and
+were not repeated. The extracted rows come from the drawing with p1d on its own track and M36 =
+3u, with the trip bench that steps the common mode (see Input common mode), so the 3 sigma rows
+include the pairs' response to dvcm = +/-0.1 V and the schematic's do not. The drain voltages
+cover all three dvcm points. With the common mode held, the same drawing gave 18.5, 27.3 and 14.5
+mV for trip_hi and 20.6, 27.4 and 19.1 mV for trip_lo.
 
 ========================================== ================ ================ ================
 figure                                     tt               slow             fast
 ========================================== ================ ================ ================
 hi trip, no mismatch, schematic (mV)       +120.70          +132.05          +126.06
-hi trip, no mismatch, extracted (mV)       +118.96          +130.17          +125.45
+hi trip, no mismatch, extracted (mV)       +120.37          +133.45          +123.12
 lo trip, no mismatch, schematic (mV)       -121.17          -133.46          -125.59
-lo trip, no mismatch, extracted (mV)       -119.23          -130.62          -125.42
-trip_hi, abs(mean) + 3 sigma, extracted    21.3             24.5             19.1
-trip_lo, abs(mean) + 3 sigma, extracted    19.7             23.0             19.4
-sigma of hi, lo, extracted (mV)            5.5, 5.1         6.2, 5.5         5.8, 6.0
-M5, M6 drain voltage, extracted (mV)       365 to 398,      271 to 306,      453 to 486,
-                                           368 to 388       244 to 265       486 to 505
+lo trip, no mismatch, extracted (mV)       -119.23          -132.49          -123.52
+trip_hi, abs(mean) + 3 sigma, extracted    21.0             37.7             17.2
+trip_lo, abs(mean) + 3 sigma, extracted    22.4             38.6             21.5
+sigma of hi, lo, extracted, dvcm = 0 (mV)  4.5, 5.3         6.4, 5.6         4.3, 5.9
+M5, M6 drain voltage, extracted (mV)       307 to 459,      230 to 371,      395 to 548,
+                                           363 to 390       241 to 266       481 to 507
 decision.delay_ns, extracted (ns)                           2.49
 decision.delay_ns, schematic (ns)                           2.15
 ========================================== ================ ================ ================

@@ -228,3 +228,57 @@ Fix: the common mode steps by dvcm together with the differential input, 30 ns i
 which is 1.8 ns or more after p1d has fallen at every corner in the trip bench. A step of
 +0.1 V now moves the trips outward by 4 to 9 mV and the worst rows to 37.7 mV (trip_hi) and
 38.6 mV (trip_lo) at slow, within the 60 mV limit (comparator pair document, Input common mode).
+
+Trip bench over its run-time budget
+-----------------------------------
+
+The last CI run measured 7.0 s a run for the trip bench, against the design budget of 5 s.
+
+Cause: ``.option acct`` on one run at slow (dvcm = +0.1 V, no mismatch, 10 decisions) gives 6.29
+s of analysis, of which 5.81 s is loading the device models into the matrix, 0.21 s factoring and
+0.07 s solving. The transient operating point takes 1912 of the 14636 iterations. The transient
+accepts 2945 time points and rejects 842, about 295 accepted points a decision. Of those, about 71
+fall at the p1 and lat edges that start phase 2, 29 at the release and the input step, 83 at
+the decision, 48 at the p1 edge that resets the gates, and 47 in the settling tails and quiet
+stretches, where the step grows to its 50 ns maximum. A further 16 follow the marker's sharp fall 50 ns after lat rises, which serves no
+purpose. The cost is therefore about 1 s for loading and the operating point and 0.5 s a decision,
+and a run makes 8 to 14 decisions (9.42 on average).
+
+Fix: the marker falls slowly and ends on the next p1 edge, which saves 11 accepted points a
+decision, and the transient operating point runs for 2 us in place of 4 us, which saves 400
+iterations. The trips of the nine samples tried were the same to 0.1 uV with either operating
+point.
+
+Both runs are ``signoff sim signoff/weytrip.toml trip -j 3`` on the extracted pair with the
+common-mode step, 360 runs each (40 samples at each corner and dvcm), three at a time on a machine
+that other jobs were loading to 6 to 8 of its 8 cores. The time per run is from the start of each
+ngspice run to its last output.
+
+====================================== =============== ===============
+figure                                 before          after
+====================================== =============== ===============
+time per run, mean (s)                 5.87            5.77
+time per run, max (s)                  8.68            8.70
+time per run at tt, slow, fast (s)     5.66, 6.28,     5.58, 6.24,
+                                       5.68            5.50
+CPU time of the whole command          35 min 50 s     35 min 17 s
+decisions a run, mean                  9.42            9.42
+largest change of a row figure (mV)                    0.077
+====================================== =============== ===============
+
+Every trip row figure stays within 0.1 mV, the resolution that the datasheet prints, at every
+corner and dvcm. The largest change is trip_hi at fast with dvcm = +0.1 V, from 17.249 to 17.172
+mV. At tt and slow every sample's trips agree to 0.005 mV. At fast the inputs read at the lat edge
+move by about 0.015 mV, and one sample (dvcm = +0.1 V, sample 7) decided the step at +124.1 mV
+the other way, which moved its upper trip by one bracket, from 123.20 to 125.05 mV.
+
+The saving is about 2% and the bench stays above its budget. The other cuts, tried on copies of
+the run decks, change the figures. A search that starts at each corner's mean trip and steps by
+3.75 mV, with every input on the same 1.875 mV steps, would save 0.7 decisions a run on the
+trips of the 360 runs with the common mode held. It
+moved two of nine trial samples by one bracket, because a decision within about 0.1 mV of the trip
+depends on the one before it (at slow, sample 2 decided +141.89 mV low after a high decision and
+high after a low one). ``.option trtol=10`` moved one of six trial samples by one bracket, and a
+100 ns maximum step moved the inputs read at the lat edge by up to 0.2 mV at fast. None of these
+was kept. Meeting 5 s needs fewer decisions or a shorter quiet part of each cycle, and either
+changes the figures.
