@@ -209,8 +209,9 @@ times as much per decision and would put the trip bench far over its 5 s. The in
 through 500 ohm with 1 ns edges. They are equal at VCM in phase 1 and step to the test input 10
 ns into phase 2 (30 ns into the cycle), and return when p1 rises. In the trip bench their common
 mode steps by dvcm at the same time, which is 1.8 ns or more after p1d has released the gates at
-every corner (p1d falls 27.0, 28.2 and 26.4 ns into the cycle at tt, slow and fast). vrefp and vrefn come straight from the bench sources (see the
-design notes), and ibias has 1 pF of pin load.
+every corner (p1d falls 27.0, 28.2 and 26.4 ns into the cycle at tt, slow and fast, without
+mismatch). vrefp and vrefn come straight from the bench sources (see the design notes), and
+ibias has 1 pF of pin load.
 
 A bench is one continuous transient at 1 MHz. It stops 116 ns after each rising lat edge, reads the
 decision, and sets the next input while the inputs are equal, so each bisection step is one clocked
@@ -219,8 +220,8 @@ with a corner 1 ns ahead of every rising lat edge brings the solver to that edge
 The marker falls slowly and ends on the next p1 edge, so it adds no sharp corner of its own.
 Both guard against breakpoints that ngspice drops after a resume (see the design notes). The
 operating point is taken with clk high and the gates reset. It uses ngspice's transient solution
-in 10 ns steps, over 4 us in the decision bench and 2 us in the trip bench, because Newton and gmin stepping fail on the decided latch in about half of
-the mismatch samples.
+in 10 ns steps, over 4 us in the decision bench and 2 us in the trip bench, because Newton and
+gmin stepping fail on the decided latch in about half of the mismatch samples.
 
 The trip bench searches each comparator in turn. A search starts at its expected trip (+125 mV
 for hi, the negated hi trip for lo) and steps outward by 7.5 mV, doubling, until the decision
