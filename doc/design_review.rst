@@ -267,3 +267,43 @@ result where it has run, and says where that test does not exist yet.
      - opportunity
      - Open. It is taken up with the OTA's last change.
      - Not covered yet.
+   * - 24
+     - The drawn comparator releases its input gates 1.8 times later than the schematic, since
+       the p1d and p1db lines ran side by side across the cell (7.9 fF between them, switching
+       in opposite directions), and nothing checks the release against p2.
+     - high
+     - The clock generator bench reads p1d on the extracted pair and holds its fall at least
+       1 ns before phase 2 starts. The p1d track now lies 1.8 um above p1db (2.02 fF between
+       them), and M36 was shortened from 4u to 3u on the extracted netlist, so p1d falls 5.0,
+       6.2 and 4.5 ns after p1 at tt, slow and fast.
+     - Row clock_order with the new separation: p1d falls 2.60, 4.02 and 1.94 ns before phase 2
+       at tt, slow and fast (1.40 ns at ff, 1.32 V, -40 C), against -2.90, -2.07 and -3.25 ns
+       of margin that the first drawing gives (clock generator document).
+   * - 25
+     - The trip rows' input common mode of +/-100 mV tests nothing, because the bench holds it
+       through the gates' reset, and C1 and C2 store a common mode that is already there.
+     - high
+     - The trip bench steps the common mode by dvcm together with the differential input,
+       30 ns into the cycle, 1.8 ns or more after p1d has released the gates at every corner.
+     - Rows trip_hi and trip_lo: 21.0, 37.7 and 17.2 mV and 22.4, 38.6 and 21.5 mV at tt, slow
+       and fast against 60 mV, where the held common mode gave 27.3 and 27.4 mV at slow; the
+       worst point is slow at dvcm = +0.1 V (comparator pair document, Input common mode).
+   * - 26
+     - ``make setup`` fails on a fresh Debian machine, because the system's python3 refuses pip
+       outside a virtual environment.
+     - high
+     - ``make setup`` makes a virtual environment in .venv inside the clone, installing Debian's
+       python3-venv where it is missing, and every make target puts .venv/bin first on PATH, so
+       the post scripts and command benches that signoff starts run the same Python.
+     - The clean-clone run of .ci/run recorded in the README, with an empty HOME and the
+       system's python3 first on PATH.
+   * - 27
+     - The crossings table predates the OTA's resize.
+     - low
+     - Open. It is taken up after the OTA's last change.
+     - Not covered yet.
+   * - 28
+     - Three seeds say nothing of the converter's offset yield.
+     - medium
+     - Open. It is taken up after the OTA's last change.
+     - Not covered yet.

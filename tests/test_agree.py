@@ -86,3 +86,39 @@ def test_garbled_raw_file_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:5000])
     with pytest.raises(residue.raw.RawError):
         residue.read(path, ends_in_phase=True)
+
+
+def test_block_runs_are_made_once_and_shared_across_inputs(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cmp_pair a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    made = []
+
+    def fake_block_runs(run, temp, noise=True, seed=None):
+        made.append(temp)
+        return blocks(1.9979, 0.9994, 0.4)
+
+    monkeypatch.setattr(model, "block_runs", fake_block_runs)
+    results = []
+    for volts in ("-0.47168", "0.03418"):
+        header = tmp_path / f"header{volts}.spice"
+        header.write_text(f".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param vin={volts}\n")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        results.append(agree.shared_block_runs(tmp_path / "agree", 27.0))
+    assert made == [27.0]
+    assert [result[2] for result in results] == [True, False]
+    assert results[0][0] == results[1][0] and results[0][1] == results[1][1]
+
+
+def test_other_cells_make_their_own_block_runs(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_tt\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(model, "block_runs", lambda run, temp, noise=True, seed=None: blocks(2.0, 1.0, 0.0))
+    netlist.write_text(".subckt cmp_pair a b\n.ends\n")
+    first = agree.shared_block_runs(tmp_path / "agree", 27.0)
+    netlist.write_text(".subckt cmp_pair b a\n.ends\n")
+    second = agree.shared_block_runs(tmp_path / "agree", 27.0)
+    assert first[2] and second[2] and first[1] != second[1]

@@ -8,14 +8,25 @@ input and digit of that same phase, so that a model which only rounds to the sam
 shows its error in millivolts. The same residues are predicted by an ideal stage and by stages at
 the lower limits of the residue rows, and printed beside it.
 
+The block runs depend on the corner and the cells, not on the input, so the eight tt runs of one
+sign-off run share them: the first post script to take the lock makes them in the convert bench's
+folder, under a key hashed from the corner lines (less the input's own parameter), the cells'
+netlist, the three decks and the scripts that read them, and the others read its figures. A run
+whose key differs, such as a planted fault's, makes its own.
+
 Elsewhere the script prints no figure, because a model fed from another draw than the transistors
 would disagree for that reason alone. A block run, a model run or a residue read that fails leaves
 its figures unprinted, so their rows have no value and fail, while the convert deck's own figures
 stand. The script exits non-zero only when the convert run itself cannot be read.
 """
 
+import fcntl
+import hashlib
+import json
 import os
+import re
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +38,45 @@ VREF = 0.5
 AMPLIFY_PHASES = 8
 # stages printed beside the fitted one: (name, gain, dac_step, offset), None taking the fitted value
 REFERENCE_STAGES = (("ideal", 2.0, 1.0, 0.0), ("low_gain", 1.99, None, None), ("low_dac", None, 0.995, None))
+# what the block runs are made of, beside the corner lines and the cells' netlist
+BLOCK_DECKS = ("trip", "gain", "residue")
+BLOCK_SCRIPTS = ("model.py", "trip.py", "residue.py", "raw.py", "ngspice.py")
+# the convert bench's own input, which signoff puts among the corner lines and no block deck reads
+INPUT_LINE = re.compile(r"^\.param\s+vin\s*=.*\n?", re.I | re.M)
+
+
+def block_key(header_text, netlist, temp):
+    """Hash of everything that the block runs read, so that equal keys mean equal runs."""
+    digest = hashlib.sha256(header_text.encode())
+    digest.update(Path(netlist).read_bytes())
+    for bench in BLOCK_DECKS:
+        digest.update((model.BENCHES / f"{bench}.sp").read_bytes())
+    for script in BLOCK_SCRIPTS:
+        digest.update((Path(__file__).parent / script).read_bytes())
+    digest.update(repr(temp).encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_block_runs(base, temp):
+    """The block runs of this corner and these cells, made once under `base` and read by every later caller.
+    Returns the figures, the folder of the runs, and whether this call made them."""
+    header_text = INPUT_LINE.sub("", ngspice.signoff_header())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(base) / block_key(header_text, netlist, temp)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        figures = folder / "blocks.json"
+        if figures.is_file():
+            return model.Blocks(**json.loads(figures.read_text())), folder, False
+
+        def run(bench, params, seed):
+            bench_folder = folder / bench
+            return ngspice.execute(model.BENCHES / f"{bench}.sp", bench_folder, header_text, [netlist], params), bench_folder
+
+        blocks = model.block_runs(run, temp, noise=False)
+        figures.write_text(json.dumps(asdict(blocks)))
+        return blocks, folder, True
 
 
 def residue_differences(found, gain, dac_step, offset):
@@ -58,7 +108,8 @@ def main():
         print(f"agree: {error}", file=sys.stderr)
         return 1
     try:
-        blocks = model.block_runs(model.signoff_runner(folder / "agree"), float(os.environ["SIGNOFF_TEMP"]), noise=False)
+        blocks, runs, made = shared_block_runs(folder.parent / "agree", float(os.environ["SIGNOFF_TEMP"]))
+        print(f"block runs: {'made' if made else 'read'} in {runs}")
         for name, value in vars(blocks).items():
             if value is not None:
                 print(f"{name} = {value:.6g}")
