@@ -12,6 +12,8 @@ vrefn_source vrefn_s 0 pwl(0 0 1u {vcm-0.25})
 rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 ibias vdda ibias pwl(0 0 1u 5u)
+* pin and wire capacitance of the bias input, as in the other benches that hold the bias block
+cibias ibias 0 1p
 
 * input through the source impedance
 vinp_source vinp_s 0 pwl(0 0 1u {vcm+vin/2})
@@ -26,6 +28,9 @@ rclock clock_s clk 50
 vreset rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
 
 xdut vdda 0 vinp vinn vrefp vrefn ibias clk dhi dlo amp_a in_a hold dp dn weytrip
+* the sequencer's input pins and the route to them, the load of the row decision
+cload_dhi dhi 0 20f
+cload_dlo dlo 0 20f
 
 * sequencer in Verilator
 * The sequencer runs at the edges of its port constraints: it captures dhi and dlo 1 ns after clk
@@ -58,8 +63,9 @@ bcode code 0 v=(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6)+128*v(b
 .csparam supply_volts={vdd}
 
 .control
-* A 20 ns maximum step leaves every code and power within its printed resolution (converter
-* design notes, section Convert bench time step).
+* A 20 ns maximum step leaves every code, flag and power within its printed resolution, and
+* ngspice's own trtol of 1 for decks with XSPICE devices stays: trtol 7 and 2 stopped runs at
+* slow or moved the residues (converter design notes, Convert bench time step and tolerance).
 tran 2n 11.7u 0 20n uic
 
 * the conversion starts at 2.5 us and its code is out at 11.5 us

@@ -103,8 +103,16 @@ Agreement with the transistors
 ------------------------------
 
 The convert bench's post script (weytrip/agree.py) compares the model with the transistors at
-the typical corner. After each convert run at tt without mismatch it runs the trip, gain and
-residue decks on the same corner and cells, nominal and in parallel, and compares two figures.
+the typical corner. After each convert run at tt without mismatch it takes the figures of the
+trip, gain and residue decks on the same corner and cells, nominal, and compares two figures.
+The block runs do not depend on the input, so the eight tt runs of one sign-off run share them:
+the first post script to take a lock runs the three decks in parallel in the convert bench's
+folder, under a key hashed from the corner lines (less the input's own parameter), the cells'
+netlist, the three decks with the files that they include (the residue deck holds the
+converter's top level) and the scripts that read them, and the other seven read the figures
+that it wrote. A copy of the project with other cells or another top level, such as a planted
+fault's, gets another key and makes its own runs. Each post script prints whether it made the runs or read them, and
+where they are.
 
 The first is the code. The model takes the block figures with no noise, converts the same DC
 input, and prints convert.model_diff_lsb, the difference between the two codes (row agree). The

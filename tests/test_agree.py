@@ -122,3 +122,18 @@ def test_other_cells_make_their_own_block_runs(tmp_path, monkeypatch):
     netlist.write_text(".subckt cmp_pair b a\n.ends\n")
     second = agree.shared_block_runs(tmp_path / "agree", 27.0)
     assert first[2] and second[2] and first[1] != second[1]
+
+
+def test_a_changed_include_of_a_block_deck_changes_the_key(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cmp_pair a b\n.ends\n")
+    top = tmp_path / "top.spice"
+    decks = tmp_path / "benches"
+    decks.mkdir()
+    for bench in agree.BLOCK_DECKS:
+        (decks / f"{bench}.sp").write_text(f"{bench} bench\n.include {top}\n.end\n")
+    monkeypatch.setattr(model, "BENCHES", decks)
+    top.write_text("xmdac dp dn mdac\n")
+    first = agree.block_key(".temp 27\n", netlist, 27.0)
+    top.write_text("xmdac dn dp mdac\n")
+    assert agree.block_key(".temp 27\n", netlist, 27.0) != first

@@ -11,8 +11,8 @@ the lower limits of the residue rows, and printed beside it.
 The block runs depend on the corner and the cells, not on the input, so the eight tt runs of one
 sign-off run share them: the first post script to take the lock makes them in the convert bench's
 folder, under a key hashed from the corner lines (less the input's own parameter), the cells'
-netlist, the three decks and the scripts that read them, and the others read its figures. A run
-whose key differs, such as a planted fault's, makes its own.
+netlist, the three decks with the files that they include, and the scripts that read them. The
+others read its figures. A run whose key differs, such as a planted fault's, makes its own.
 
 Elsewhere the script prints no figure, because a model fed from another draw than the transistors
 would disagree for that reason alone. A block run, a model run or a residue read that fails leaves
@@ -43,6 +43,7 @@ BLOCK_DECKS = ("trip", "gain", "residue")
 BLOCK_SCRIPTS = ("model.py", "trip.py", "residue.py", "raw.py", "ngspice.py")
 # the convert bench's own input, which signoff puts among the corner lines and no block deck reads
 INPUT_LINE = re.compile(r"^\.param\s+vin\s*=.*\n?", re.I | re.M)
+INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)", re.I | re.M)
 
 
 def block_key(header_text, netlist, temp):
@@ -50,7 +51,11 @@ def block_key(header_text, netlist, temp):
     digest = hashlib.sha256(header_text.encode())
     digest.update(Path(netlist).read_bytes())
     for bench in BLOCK_DECKS:
-        digest.update((model.BENCHES / f"{bench}.sp").read_bytes())
+        text = (model.BENCHES / f"{bench}.sp").read_text()
+        digest.update(text.encode())
+        # the files that a deck includes, such as the converter's top level in the residue deck
+        for name in INCLUDE_LINE.findall(text.replace("$ROOT", str(ngspice.ROOT))):
+            digest.update(Path(name.strip('"')).read_bytes())
     for script in BLOCK_SCRIPTS:
         digest.update((Path(__file__).parent / script).read_bytes())
     digest.update(repr(temp).encode())

@@ -144,8 +144,96 @@ Each set of runs took 5 runs at once on 5 cores. Before the change a run took 19
 194 s of CPU at tt, slow and fast, and after it 162 s at slow and 176 s at fast (the tt runs
 after the change also ran the agreement and are not comparable).
 
+These runs were made with the first drawing of the comparator pair. The step was checked again
+after the p1d change, with the loads that the bench then got (sections below).
+
 The same maximum step was tried on the residue deck, which each agreement and each corner of the
 model bench runs. ``signoff sim signoff/weytrip.toml residue --corner tt`` took 92 s as committed
 and 76 s with a 20 ns maximum step, but the fit moved from G = 1.997942, D = 0.999375 and
 Vos = +0.0029 mV to G = 1.997994, D = 0.999406 and Vos = -0.0002 mV, beyond the resolution at
 which the model bench prints them, so the residue deck keeps its step.
+
+Convert bench stopped at slow after the p1d change
+--------------------------------------------------
+
+Once p1d ran on its own track and M36 was 3u long, the convert deck of the section above (20 ns
+maximum step, trtol 1, no load on ibias, dhi or dlo) stopped at slow and +0.29004 V with a
+timestep too small at 3.5 us, as clk fell; the other 32 runs at the three corners completed. A
+copy of that run with trtol 7 stopped at 9.004 us, 4 ns after clk rose, and with 1 pF on ibias as
+well at 7.004 us. With 1 pF on ibias and trtol 1 it completed, as it did with 20 fF more on dhi
+and dlo.
+
+Cause: numerical, at the comparator's decisions and the gates' reset, as in the mdac design
+notes (Time step stopped as lat rose): small changes of the drawing or the deck move the stop
+from one run to another.
+
+Fix: the convert bench gets the loads that the other benches have: 1 pF of pin and wire
+capacitance on ibias, and 20 fF on dhi and dlo for the sequencer's input pins and the route to
+them, the load of the row decision. With them, all 33 runs below completed at a 2 ns and at a
+20 ns maximum step, with trtol 1.
+
+Convert bench time step and tolerance
+-------------------------------------
+
+The 20 ns step was checked again on the present drawing and loads, against a 2 ns step, with
+``signoff sim signoff/weytrip.toml convert --corner CORNER`` at each corner (the 8 inputs and the
+3 mismatch seeds; residue is the largest residue difference of the agreement, tt without
+mismatch only). Every code and illegal-digit flag (0 in all runs) is the same. Power moves by
++0.001 to +0.008 uW, within the 0.1 uW to which the power rows are given. The residue difference
+moves by -0.0054 to +0.0064 mV, within the 0.01 mV to which agree_residue is given; its largest
+value over the eight inputs is 0.2851 mV with 2 ns and 0.2824 mV with 20 ns. The 20 ns step stays.
+
+====== ========= ==== ======== ======== ========== ========== ============== ==============
+corner input (V) seed code 2 ns code 20 ns power 2 ns power 20 ns residue 2 ns   residue 20 ns
+                                        (uW)       (uW)       (mV)           (mV)
+====== ========= ==== ======== ======== ========== ========== ============== ==============
+tt     -0.47168       15       15       54.766     54.770     0.2851         0.2824
+tt     -0.31348       95       95       54.765     54.769     0.2012         0.2012
+tt     -0.13184       188      188      54.775     54.780     0.0425         0.0489
+tt     -0.02051       245      245      54.775     54.780     0.0716         0.0698
+tt     +0.03418       273      273      54.781     54.785     0.0813         0.0759
+tt     +0.12207       318      318      54.778     54.782     0.1365         0.1341
+tt     +0.29004       404      404      54.791     54.796     0.1887         0.1912
+tt     +0.45605       489      489      54.795     54.799     0.2806         0.2798
+tt     +0.03418  1    273      273      57.195     57.200                    
+tt     +0.03418  2    275      275      56.781     56.786                    
+tt     +0.03418  3    271      271      54.759     54.765                    
+slow   -0.47168       15       15       48.616     48.616                    
+slow   -0.31348       95       95       48.611     48.612                    
+slow   -0.13184       188      188      48.619     48.621                    
+slow   -0.02051       245      245      48.624     48.625                    
+slow   +0.03418       273      273      48.629     48.630                    
+slow   +0.12207       318      318      48.624     48.624                    
+slow   +0.29004       404      404      48.637     48.637                    
+slow   +0.45605       489      489      48.639     48.640                    
+slow   +0.03418  1    273      273      51.261     51.262                    
+slow   +0.03418  2    275      275      50.845     50.847                    
+slow   +0.03418  3    271      271      48.647     48.649                    
+fast   -0.47168       14       14       62.245     62.252                    
+fast   -0.31348       95       95       62.254     62.261                    
+fast   -0.13184       188      188      62.260     62.266                    
+fast   -0.02051       245      245      62.268     62.273                    
+fast   +0.03418       273      273      62.260     62.266                    
+fast   +0.12207       318      318      62.261     62.269                    
+fast   +0.29004       404      404      62.279     62.287                    
+fast   +0.45605       489      489      62.275     62.280                    
+fast   +0.03418  1    273      273      64.573     64.576                    
+fast   +0.03418  2    275      275      64.172     64.176                    
+fast   +0.03418  3    271      271      62.204     62.208                    
+====== ========= ==== ======== ======== ========== ========== ============== ==============
+
+The six sets ran at once, two runs each, on 8 cores, and took 31.3 to 33.1 CPU-minutes a set with
+20 ns (11 runs, and at tt the agreement's block runs) and 35.4 to 36.1 with 2 ns, about 170 and
+195 s a run.
+
+ngspice lowers trtol from 7 to 1 for every deck that holds XSPICE devices, as the convert deck does
+with its bridges and the sequencer, unless the control variable xtrtol is set, and the other
+benches run with 7. One run at tt and +0.03418 V before the loads were added, two runs at once,
+took 147 s at trtol 1 and 95 s with ``set xtrtol=7``, with the same code, 0.006 uW more power, and
+residues that differed by 0.001 mV in the first amplify phase and 0.4 mV in the last, since each
+phase doubles the difference of the one before. With the loads and a 2 ns step, xtrtol = 7 stopped
+two of the seven slow runs that ended, with a timestep too small (-0.31348 V at 4.085 us with no
+node named, and -0.13184 V at 7.086 us at node vrefp, both about 85 ns after clk rose, as phase 2
+ended), and moved the residue difference at tt by up to +0.020 mV. xtrtol = 2 moved it by +0.010 mV
+at -0.47168 V, with the same codes in the nine runs that finished before the set was stopped.
+Neither stays within the resolution of agree_residue, so the deck keeps ngspice's trtol of 1.
