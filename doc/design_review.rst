@@ -107,7 +107,8 @@ result where it has run, and says where that test does not exist yet.
        README reports, the trip bench takes 7.0 s a run on average (its budget is 5 s), the
        convert bench 188 s, the agreement 109 to 130 s more in each tt convert run, and the
        whole of .ci/run 28.1 minutes. The layout fault is aimed at the comparator pair's LVS, and
-       the fault on the DAC selects at one mid-scale conversion (row convert_midscale_tt).
+       the fault on the DAC selects at one mid-scale conversion (now row convert_midscale_fast,
+       where no agreement runs).
    * - 8
      - Slow corner, cycle 2, d1 = +1. A routed sequencer that takes 6 ns from the falling clk
        to dp still shows large positive slack, because the flow has no port constraints, and
@@ -197,9 +198,9 @@ result where it has run, and says where that test does not exist yet.
      - The sequencer sets a status output, digit_error, with each code when any digit of that
        conversion read (0, 1), which no working comparator pair gives. It is meant for
        production test and changes no code.
-     - Rows digit_error_tt and digit_error read the flag in the convert bench (0 at every
+     - Rows digit_error_fast and digit_error read the flag in the convert bench (0 at every
        corner and input). The planted fault swapped_comparator_reference is aimed at
-       digit_error_tt and is caught.
+       digit_error_fast, one conversion at fast, and is caught.
    * - 16
      - The logic bench cannot fail on the sequencer's arithmetic. Its only code check is within
        1 LSB of the input, and copies of the RTL with d9 left out of the sum, with 513 in place

@@ -49,7 +49,7 @@ and valid is high for that one cycle. The sum is cleared as cycle 1 starts.
 digit_error is set with each code when any of that conversion's nine digits was the illegal
 (dlo, dhi) = (0, 1). A working comparator pair never gives it, because it needs the hi
 comparator to trip below the lo one. The flag is meant for production test, and the rows
-digit_error_tt and digit_error read it.
+digit_error_fast and digit_error read it.
 
 Reset
 -----
