@@ -212,18 +212,22 @@ Electrical characteristics
 --------------------------
 
 The figures are those of the sign-off reports of one run of ``bash .ci/run`` on a clean clone of
-commit ac7acb6 (the README's results come from the same run). The run column names the bench of
+commit 30b70b6 (the README's results come from the same run). The run column names the bench of
 that run. Limits are the specification's, apart from the project's own rows (gain_low_supply,
-clock_order, convert_mismatch, convert_midscale_tt, digit_error_tt, digit_error, residue_gain
-and residue_dac_step). The flow rows have no corner of their own: the flow times its slow and fast
-corners in one run, and the figure stands in the tt column.
+clock_order, convert_mismatch, convert_midscale_fast, digit_error_fast, digit_error,
+agree_residue, residue_gain, residue_gain_tt, residue_dac_step, and the logic and flow rows
+beyond logic_bench and logic_reset). The flow rows have no corner of their own: the flow times
+its slow and fast corners in one run, and the figure stands in the tt column.
 
-The rows trip_hi and trip_lo are the exception. They come from a later run of ``signoff sim
-signoff/weytrip.toml trip`` on the extracted pair with p1d on its own track and M36 = 0.3u / 3u,
-with a trip bench whose input common mode steps by dvcm after the gates are released. Against
-the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, and trip_lo by
-+3.0, +15.3 and +2.3 mV. Most of the change at slow is the common-mode step at dvcm = +0.1 V
-(comparator pair document, Input common mode).
+Against the clean-clone run of commit ac7acb6 that this table showed before, the trip rows are
+judged with the input common mode stepped by dvcm after the gates' release, on the pair with p1d
+on its own track and M36 = 0.3u / 3u: trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and
+fast, and trip_lo by +3.0, +15.3 and +2.3 mV, most of the change at slow from the common-mode
+step at dvcm = +0.1 V (comparator pair document, Input common mode). The decision time stayed at
+2.49 ns. Power went from 54.9, 48.7 and 62.5 uW to 54.8, 48.6 and 62.3 uW at tt, slow and fast,
+with the convert bench's earlier start, the pair's change and the bench's loads on ibias, dhi and
+dlo (converter design notes), and the model's SNDR fell by 0.10, 0.03 and 0.08 dB with its die's
+new trip errors (model document).
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +287,7 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
      - 1
      - 0.0027
      - 0.0006
-     - 0.0005
+     - 0.0004
      - schematic, extracted cmp_pair
      - settle
    * - stability_diff
@@ -326,12 +330,12 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
      - 0
      - schematic, extracted cmp_pair
      - convert
-   * - convert_midscale_tt
-     - code error at +0.03418 V (LSB)
+   * - convert_midscale_fast
+     - code error at +0.03418 V, fast corner (LSB)
      - 2
+     -
+     -
      - 0
-     -
-     -
      - schematic, extracted cmp_pair
      - convert
    * - convert_mismatch
@@ -342,8 +346,8 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
      -
      - schematic, extracted cmp_pair
      - convert
-   * - digit_error_tt, digit_error
-     - conversions that read the illegal digit (0, 1)
+   * - digit_error_fast, digit_error
+     - conversions that read the illegal digit (0, 1); digit_error_fast at +0.03418 V
      - 0
      - 0
      - 0
@@ -354,15 +358,15 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
      - analog blocks and clock generator with the bias current, 100 kS/s, worst of the 8 inputs
        (uW); the limit holds at tt
      - 240
-     - 54.9
-     - 48.7
-     - 62.5
+     - 54.8
+     - 48.6
+     - 62.3
      - schematic, extracted cmp_pair
      - convert
    * - power_stretch
      - the same, stretch (uW)
      - 120
-     - 54.9
+     - 54.8
      -
      -
      - schematic, extracted cmp_pair
@@ -375,28 +379,45 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
      -
      - model against schematic and extracted cmp_pair
      - convert, its agreement post script
+   * - agree_residue
+     - largest difference of each amplify phase's residue from the model's prediction from that
+       phase's input and digit, 8 DC inputs (mV)
+     - 0.97
+     - 0.28
+     -
+     -
+     - model against schematic and extracted cmp_pair
+     - convert, its agreement post script
    * - sndr
      - SNDR for a -1 dBFS sine, 4096 conversions (dB); the noise is an estimate from .noise
      - 52 min
-     - 54.50
-     - 54.50
-     - 54.45
+     - 54.40
+     - 54.47
+     - 54.37
      - model
      - model
    * - sndr_stretch
      - the same, stretch (dB)
      - 54 min
-     - 54.50
-     - 54.50
-     - 54.45
+     - 54.40
+     - 54.47
+     - 54.37
      - model
      - model
    * - residue_gain
      - stage gain G of the model's die (seed 7)
      - 1.99 to 2.01
-     - 1.9976
+     - 1.9975
      - 1.9977
      - 2.0015
+     - schematic, extracted cmp_pair
+     - model, its residue run
+   * - residue_gain_tt
+     - the same, typical corner only
+     - 1.99 to 2.01
+     - 1.9975
+     -
+     -
      - schematic, extracted cmp_pair
      - model, its residue run
    * - residue_dac_step
@@ -423,10 +444,28 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
      -
      - RTL (Icarus)
      - logic
+   * - logic_code
+     - codes unequal to floor((raw + 512) / 2) of the digits that the sequencer saw, 10753
+       conversions
+     - 0
+     - 0
+     -
+     -
+     - RTL and model (Verilator)
+     - logic
+   * - logic_release
+     - releases of rst_n from 2 ns before to 2 ns after a falling edge whose first conversion is
+       not whole and right
+     - 0
+     - 0
+     -
+     -
+     - RTL (Icarus)
+     - logic
    * - flow_setup
      - worst setup slack of the routed sequencer, slow and fast, 5% derate (ns)
      - 0 min
-     - 1.039
+     - 0.995
      -
      -
      - routed sequencer
@@ -434,18 +473,42 @@ the run above, trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and fast, an
    * - flow_hold
      - worst hold slack, as flow_setup (ns)
      - 0 min
-     - 0.124
+     - 0.126
      -
      -
      - routed sequencer
      - flow
    * - flow_route
-     - routing, antenna and DRC violations of the routed sequencer
+     - routing, antenna and DRC violations of the routed sequencer, the kit's maximal rule deck
      - 0
      - 0
      -
      -
      - routed sequencer
+     - flow
+   * - flow_lvs
+     - unmatched circuits, pins, devices and nets, the kit's KLayout LVS of the routed GDS
+     - 0
+     - 0
+     -
+     -
+     - routed sequencer
+     - flow
+   * - flow_gate_logic, flow_gate_code
+     - failed checks and exact-code misses of the logic bench on the routed netlist
+     - 0
+     - 0
+     -
+     -
+     - routed netlist (Icarus)
+     - flow
+   * - flow_gate_reset, flow_gate_release
+     - unknown outputs in and after reset, and failed releases, reset test on the routed netlist
+     - 0
+     - 0
+     -
+     -
+     - routed netlist (Icarus)
      - flow
 
 The codes under mismatch sit at the limit of 2 LSB in two of the three seeds. The stage does not

@@ -189,7 +189,10 @@ result where it has run, and says where that test does not exist yet.
      - At about 200 CPU-minutes a 2-core machine needs over 100 minutes against CI's 120.
      - medium
      - The same budget as row 9, with CPU-minutes recorded every run.
-     - CPU time in the README: 179.7 CPU-minutes, about 90 minutes on 2 cores.
+     - CPU time in the README: 179.7 CPU-minutes then, about 90 minutes on 2 cores. The
+       clean-clone run that the README reports now took 149.4 CPU-minutes and 24.0 minutes on 8
+       cores, at least 75 minutes on 2 cores and up to about 135 on a machine 1.8 times slower,
+       beyond CI's 120.
    * - 15
      - With vrefp and vrefn swapped at the comparator pair, hi trips at -125 mV and lo at
        +125 mV, the digits between them read (0, 1), counted as 0, and every code is unchanged,
@@ -296,8 +299,9 @@ result where it has run, and says where that test does not exist yet.
      - ``make setup`` makes a virtual environment in .venv inside the clone, installing Debian's
        python3-venv where it is missing, and every make target puts .venv/bin first on PATH, so
        the post scripts and command benches that signoff starts run the same Python.
-     - The clean-clone run of .ci/run recorded in the README, with an empty HOME and the
-       system's python3 first on PATH.
+     - The clean-clone run of .ci/run of commit 30b70b6 recorded in the README, started with
+       ``env -i`` so that HOME was empty and the system's python3 (3.13) came first on PATH: setup,
+       tests and both configurations passed.
    * - 27
      - The crossings table predates the OTA's resize.
      - low

@@ -72,28 +72,31 @@ Results
 -------
 
 The model bench of the sign-off configuration (``signoff run``, command bench model, one run a
-corner) gave, in the clean-clone CI run of commit ac7acb6:
+corner) gave, in the clean-clone CI run of commit 30b70b6 (the time per run is that of the command
+bench's folder, its four decks in parallel):
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-model.sndr_db (dB)                  54.50        54.50        54.45
-trip errors hi, lo (mV)             -8.4, +5.8   +4.7, -1.9   -1.8, -4.3
+model.sndr_db (dB)                  54.40        54.47        54.37
+trip errors hi, lo (mV)             -8.4, +3.9   +1.0, -9.4   -3.5, +1.2
 least OTA gain (dB)                 69.1         68.5         69.4
-G                                   1.99755      1.99769      2.00148
-D                                   0.99914      0.99905      1.00021
+G                                   1.99754      1.99769      2.00149
+D                                   0.99914      0.99906      1.00022
 Vos (mV)                            0.67         1.04         0.62
 OTA output noise, .noise (uV rms)   242          213          281
 input noise, 2kT/C (uV rms)         91           80           99
 residue noise (uV rms)              258          227          298
-time per run (s)                    118          118          110
+time per run (s)                    131          137          131
 =================================== ============ ============ ============
 
-The block figures are those of the die drawn with seed 7. The SNDR meets the specification's
-52 dB and its 54 dB stretch at every corner, with about 0.45 dB below an ideal 9-bit quantiser
-(54.9 dB at -1 dBFS), nearly all of it from the estimated noise. ``make model-plots`` gives the
-same SNDR at each corner from hand runs, and at ff, the worst, a DNL from -0.08 to +0.10 LSB and
-an INL from -0.09 to +0.15 LSB.
+The block figures are those of the die drawn with seed 7. The SNDR meets the specification's 52 dB
+and its 54 dB stretch at every corner, 0.4 to 0.5 dB below an ideal 9-bit quantiser (54.9 dB at -1
+dBFS), most of it from the estimated noise. The trip errors of this die (dvcm = 0) moved with the
+comparator's p1d change; in the run of commit ac7acb6 they were -8.4, +5.8, +4.7, -1.9 and -1.8,
+-4.3 mV, and the SNDR 54.50, 54.50 and 54.45 dB. ``make model-plots``, run by hand before that
+change, gave the same SNDR as the sign-off run of that time at each corner, and at ff, the worst, a
+DNL from -0.08 to +0.10 LSB and an INL from -0.09 to +0.15 LSB.
 
 .. image:: img/model_spectrum.png
 
@@ -136,28 +139,28 @@ at the first residue moves a code edge by a quarter LSB, and the limit is that f
 down. A stage whose G is off by 0.002 gives 0.9 mV at a 0.45 V residue, which is about what the
 ideal stage shows at tt.
 
-The figures below come from one run of the convert bench at tt (``signoff sim
-signoff/weytrip.toml convert --corner tt``, the blocks as schematics with the comparator pair
-extracted). The fitted stage had G = 1.9979, D = 0.99938 and Vos = 0.003 mV, and model and
-transistors gave the same code at all eight inputs.
+The figures below come from the convert runs at tt of the clean-clone run of .ci/run that the
+README reports (commit 30b70b6; the blocks as schematics with the comparator pair extracted). The
+fitted stage had G = 1.9979, D = 0.99938 and Vos = 0.0003 mV, and model and transistors gave the
+same code at all eight inputs.
 
 =========== ====== ============ ============ ============== =============
 input (V)   code   fitted (mV)  ideal (mV)   G = 1.99 (mV)  D = 0.995 (mV)
 =========== ====== ============ ============ ============== =============
--0.47168    15     0.276        0.937        3.536          2.464
--0.31348    95     0.197        0.532        2.293          2.384
--0.13184    188    0.056        0.238        1.905          2.234
--0.02051    245    0.066        0.273        1.591          2.138
-+0.03418    273    0.072        0.211        1.839          2.152
-+0.12207    318    0.135        0.383        1.968          2.156
-+0.29004    404    0.191        0.472        2.113          2.378
-+0.45605    489    0.280        0.903        3.342          2.467
+-0.47168    15     0.282        0.943        3.533          2.471
+-0.31348    95     0.201        0.536        2.288          2.390
+-0.13184    188    0.049        0.286        1.909          2.238
+-0.02051    245    0.070        0.274        1.595          2.141
++0.03418    273    0.076        0.212        1.838          2.155
++0.12207    318    0.134        0.385        1.971          2.154
++0.29004    404    0.191        0.477        2.112          2.380
++0.45605    489    0.280        0.907        3.342          2.469
 =========== ====== ============ ============ ============== =============
 
 The fitted stage stays within 0.28 mV of the transistors, under a third of the limit. A stage at
 either lower limit of the residue rows fails the row at every input (1.59 mV and more). The codes
 of the same stages below come from the model bench (weytrip.model.simulate at each input, no
-noise) with the block figures of that run and only G or D changed.
+noise) with the block figures of that run and only G or D changed, run by hand after it.
 
 =========== =========== ====== ====== ========= ==========
 input (V)   transistor  fitted ideal  G = 1.99  D = 0.995

@@ -43,14 +43,13 @@ commands (.ci/run), and prints the wall and CPU time of the whole run on its las
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ac7acb6, with
-an empty HOME, on 2026-12-26 with 8 cores, and is that of its `signoff run` reports
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 30b70b6 on
+2026-12-26, on 8 cores, started as `env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=$(mktemp -d) bash .ci/run`,
+so with an empty HOME and the system's python3 (/usr/bin/python3, 3.13) first on PATH, and a copy
+of shared/ beside the clone. `make setup` made .venv and installed requirements.txt into it, and
+the run passed its tests. The figures are those of its `signoff run` reports
 (build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json, with
-build/signoff/weytrip/spec/values.csv). Later commits change documents, signoff/pending, the
-command-line options of the hand runners, the place of the converter's cell list and the name of
-one test case; a clean-clone run of 2086ef2 also ended with both configurations SIGNOFF PASS, in
-28.3 minutes and 182.9 CPU-minutes. The three commits after it were checked with the tests and
-one hand run of the residue bench, not with a whole CI run.
+build/signoff/weytrip/spec/values.csv). Later commits change documents and plots only.
 The comparator pair is simulated from its extracted layout in every bench that holds it (trip,
 decision, settle, startup, clkgen, convert, and the model's block runs): `signoff run` extracts
 build/layout/cmp_pair.gds and puts that netlist in the decks. The other blocks (ota, mdac, clkgen
@@ -60,47 +59,57 @@ parameters come from block runs of the same corner in the same bench. Corners ar
 passives).
 
 Both configurations ended SIGNOFF PASS. signoff/cmp_pair.toml: zero DRC errors in the kit's deck,
-an LVS match, extraction, and decision met on the extracted layout; the cell is 3012 um2 with
-221.9 fF of wiring capacitance. signoff/weytrip.toml: all 26 row items passed and all 5 planted
-faults were caught.
+an LVS match, extraction, and decision met on the extracted layout; the cell is 3012 um2.
+signoff/weytrip.toml: all 35 row items passed and all 6 planted faults were caught.
 
 | row | figure | source | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 21.6 | 24.6 | 19.1 |
-| trip_lo | lower trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm (mV) | extracted cmp_pair | 60 | 19.4 | 23.3 | 19.2 |
+| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm, common mode stepped after the gates' release (mV) | extracted cmp_pair | 60 | 21.0 | 37.7 | 17.2 |
+| trip_lo | lower trip error, as trip_hi (mV) | extracted cmp_pair | 60 | 22.4 | 38.6 | 21.5 |
 | decision | lat to output, 5 mV beyond the trip, 20 fF (ns), both configurations | extracted cmp_pair | 3 | | 2.49 | |
 | gain | least OTA DC gain over +/-0.5 V (dB) | schematic ota, bias | 60 | 69.2 | 68.6 | 69.4 |
 | gain_low_supply | the same, fast process at 1.08 V and 85 C (dB) | schematic ota, bias | 60 | | | 61.7 |
-| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0027 | 0.0006 | 0.0005 |
+| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0027 | 0.0006 | 0.0004 |
 | stability_diff | worst differential phase margin of hold, amplify, reset (deg) | schematic ota, bias | 60 | 73.6 | 67.2 | 74.0 |
 | stability_cm | worst common-mode phase margin (deg) | schematic ota, bias | 45 | 82.8 | 81.1 | 82.9 |
 | startup | end of supply ramp to every bias within 2% (us) | schematic, extracted cmp_pair | 10 | 1.49 | 1.49 | 1.49 |
-| clock_order | least margin of the clock generator's edge order (ns) | schematic, extracted cmp_pair | 0 (min) | 0.85 | 1.40 | 0.56 |
+| clock_order | least margin of the clock generator's edge order, p1d's release included (ns) | schematic, extracted cmp_pair | 0 (min) | 0.85 | 1.40 | 0.56 |
 | convert_tt, convert | worst code error at the 8 DC inputs (LSB) | schematic, extracted cmp_pair | 2 | 1 | 1 | 0 |
-| convert_midscale_tt | code error at +0.03418 V (LSB) | schematic, extracted cmp_pair | 2 | 0 | | |
+| convert_midscale_fast | code error at +0.03418 V (LSB) | schematic, extracted cmp_pair | 2 | | | 0 |
 | convert_mismatch | code error at +0.03418 V, 3 mismatch seeds (LSB) | schematic, extracted cmp_pair | 2 | 2 | | |
-| digit_error_tt, digit_error | conversions that read the illegal digit (0, 1) | schematic, extracted cmp_pair | 0 | 0 | 0 | 0 |
-| power, power_stretch | analog blocks and clock generator at 100 kS/s, worst input (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 54.9 | 48.7 | 62.5 |
+| digit_error_fast, digit_error | conversions that read the illegal digit (0, 1) | schematic, extracted cmp_pair | 0 | 0 | 0 | 0 |
+| power, power_stretch | analog blocks and clock generator at 100 kS/s, worst input (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 54.8 | 48.6 | 62.3 |
 | agree | model code against transistor code, 8 DC inputs (LSB) | model against schematic, extracted cmp_pair | 1 | 0 | | |
-| sndr, sndr_stretch | SNDR, -1 dBFS sine, 4096 conversions (dB) | model | 52, 54 (min) | 54.50 | 54.50 | 54.45 |
-| residue_gain | stage gain G of the model's die | schematic, extracted cmp_pair | 1.99 to 2.01 | 1.9976 | 1.9977 | 2.0015 |
+| agree_residue | largest difference of each amplify phase's residue from the model's, 8 DC inputs (mV) | model against schematic, extracted cmp_pair | 0.97 | 0.28 | | |
+| sndr, sndr_stretch | SNDR, -1 dBFS sine, 4096 conversions (dB) | model | 52, 54 (min) | 54.40 | 54.47 | 54.37 |
+| residue_gain, residue_gain_tt | stage gain G of the model's die | schematic, extracted cmp_pair | 1.99 to 2.01 | 1.9975 | 1.9977 | 2.0015 |
 | residue_dac_step | DAC step D of the model's die | schematic, extracted cmp_pair | 0.995 to 1.005 | 0.9991 | 0.9991 | 1.0002 |
 | logic_bench | failed checks of the logic bench around the model, 10752 conversions | RTL and model | 0 | 0 | | |
+| logic_code | codes unequal to floor((raw + 512) / 2) of the digits seen, 10753 conversions | RTL and model | 0 | 0 | | |
 | logic_reset | unknown outputs after reset in Icarus | RTL | 0 | 0 | | |
-| flow_setup | worst setup slack of the routed sequencer, both flow corners, 5% derate (ns) | routed sequencer | 0 (min) | 1.039 | | |
-| flow_hold | worst hold slack, as flow_setup (ns) | routed sequencer | 0 (min) | 0.124 | | |
-| flow_route | routing, antenna and DRC violations of the routed sequencer | routed sequencer | 0 | 0 | | |
+| logic_release | releases of rst_n across a falling edge whose first conversion is not whole and right | RTL | 0 | 0 | | |
+| flow_setup | worst setup slack of the routed sequencer, both flow corners, 5% derate (ns) | routed sequencer | 0 (min) | 0.995 | | |
+| flow_hold | worst hold slack, as flow_setup (ns) | routed sequencer | 0 (min) | 0.126 | | |
+| flow_route | routing, antenna and DRC violations of the routed sequencer, the kit's maximal deck | routed sequencer | 0 | 0 | | |
+| flow_lvs | unmatched items in the kit's KLayout LVS of the routed GDS | routed sequencer | 0 | 0 | | |
+| flow_gate_logic, flow_gate_code | logic bench on the routed netlist: failed checks, exact-code misses | routed netlist | 0 | 0 | | |
+| flow_gate_reset, flow_gate_release | reset test on the routed netlist: unknown outputs, failed releases | routed netlist | 0 | 0 | | |
 
-The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. Power at slow and
-fast is printed by the convert bench but judged at tt only. The model's SNDR uses one die drawn
-from the kit's mismatch models with the fixed seed 7, and its noise is an estimate from .noise and
-kT/C (model document); its parameters at each corner:
+The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. Against the previous
+clean-clone run (commit ac7acb6), where the common mode was held through the gates' reset and p1d
+ran beside p1db, trip_hi moved by -0.6, +13.1 and -1.9 mV and trip_lo by +3.0, +15.3 and +2.3 mV at
+tt, slow and fast, most of it from the common-mode step at slow and dvcm = +0.1 V; decision stayed
+at 2.49 ns, and clock_order gained the release of p1d at least 1 ns before phase 2 (comparator
+pair and clock generator documents). Power at slow and fast is printed by the convert bench but
+judged at tt only. The model's SNDR uses one die drawn from the kit's mismatch models with the
+fixed seed 7, and its noise is an estimate from .noise and kT/C (model document); its parameters
+at each corner:
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| trip errors hi, lo (mV) | -8.4, +5.8 | +4.7, -1.9 | -1.8, -4.3 |
+| trip errors hi, lo (mV) | -8.4, +3.9 | +1.0, -9.4 | -3.5, +1.2 |
 | least OTA gain (dB) | 69.1 | 68.5 | 69.4 |
-| G, D | 1.99755, 0.99914 | 1.99769, 0.99905 | 2.00148, 1.00021 |
+| G, D | 1.99754, 0.99914 | 1.99769, 0.99906 | 2.00149, 1.00022 |
 | stage offset Vos (mV) | 0.67 | 1.04 | 0.62 |
 | input and residue noise (uV rms) | 91, 258 | 80, 227 | 99, 298 |
 
@@ -109,47 +118,57 @@ density rules on the 139 um block, which only the chip around it can meet (seque
 The flow's slow and fast Liberty are the kit's 1.08 V, 125 C and 1.32 V, -40 C libraries.
 
 The runs outside CI (crossings of the specification's ranges, mismatch of the clock order, the
-converter and the residue stage, the solver tolerance of the convert bench, trip points against
-temperature) are recorded with their commands in the crossings, comparator pair and mdac
-documents; the crossings were run with the OTA's earlier sizes.
+converter and the residue stage, the solver tolerance and time step of the convert bench, trip
+points against temperature) are recorded with their commands in the crossings, comparator pair,
+mdac and converter documents; the crossings were run with the OTA's earlier sizes and the first
+drawing of the comparator pair.
 
 The project's own measure of two kit rules on the drawn comparator (`make rules`, printed by CI,
 gating nothing; the kit's DRC deck in `signoff run` judges the rules): the farthest point of an N+
 area outside a well lies 11.2 um from a substrate tie (LU.b, 20 um), and the only wide lines with
 a neighbour within reach are six Metal5 lines, 0.50 um from it against 0.24 um.
 
-Time per run, from the run folders of the same sign-off run, with 8 runs at once:
+Time per run, from the run folders of the same sign-off run (the time from a run's deck to its
+last file), with 8 runs at once:
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 7.0 s mean, 13.2 s most (7.6 s mean at tt) | both trip points of one seed, 8 to 12 clocked decisions |
-| decision | 1 | 9.6 s | both comparators, both signs, at slow |
-| gain | 4 | 19 s | input staircase over +/-0.5 V |
-| settle | 3 | 58 s | power-up, four cycles, 5 us amplify phase |
-| stability | 3 | 3.5 s | three AC loops with Tian's probe |
-| startup | 3 | 69 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 40 s | clock generator with its real loads, two cycles |
-| convert | 27 | 188 s mean, 203 s most | whole converter, one DC input, one conversion after power-up |
-| convert's agreement (post) | 8 | 109 to 130 s | trip, gain and residue decks in parallel, then the model at the same input |
-| model | 3 | 110 to 118 s | trip, gain, residue and noise decks in parallel, then the model on the sine |
-| logic | 1 | about 1 s | Icarus reset test and the logic bench |
-| flow | 1 | 118 s | the sequencer through the stock OpenROAD flow on 2 cores, and its timing at both corners |
+| trip | 360 | 6.7 s mean, 10.7 s most | both trip points of one seed, 8 to 12 clocked decisions |
+| decision | 1 | 10.7 s | both comparators, both signs, at slow |
+| gain | 4 | 21 s | input staircase over +/-0.5 V |
+| settle | 3 | 63 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 3.6 s | three AC loops with Tian's probe |
+| startup | 3 | 73 s | 10 us supply ramp with the clock running |
+| clkgen | 3 | 46 s | clock generator with its real loads, two cycles |
+| convert | 24 | 157 s mean (152 at slow, 158 at fast, 162 at tt), 170 s most | whole converter, one DC input, one conversion after power-up |
+| convert, mismatch seeds | 3 | 212 s mean, 232 s most | the same with the kit's mismatch models |
+| convert's agreement (post) | 8 | 108 s in the run that makes the block runs, the other seven waiting 36 to 109 s for it | trip, gain and residue decks in parallel, once a sign-off run, then the model at each input |
+| model | 3 | 131 to 137 s | trip, gain, residue and noise decks in parallel, then the model on the sine |
+| logic | 1 | under 1 s | Icarus reset test and the logic bench |
+| flow | 1 | 242 s | the sequencer through the stock OpenROAD flow on 2 cores, the kit's maximal DRC deck and LVS, and the logic bench and reset test on the routed netlist |
+| planted faults | 6 | 194 s for all six | each in a copy of the project, one item rerun |
 
 The decision row of signoff/cmp_pair.toml runs the same deck once more in that configuration.
-Three benches miss their budget per run. The trip bench takes 7.0 s on average against 5 s, 2.0 s
-(40%) more, although its bisection now stops at a 1.9 mV bracket. The convert bench takes 188 s
-on average against 3 minutes. The agreement adds 109 to 130 s to each tt convert run against
-1 minute, because the residue deck alone takes about 100 s (power-up, four cycles for the OTA's
-common mode to settle, and two chains of amplify phases). The model takes under 2 minutes a
-corner.
+Two benches miss their budget per run. The trip bench takes 6.7 s on average against 5 s, although
+its bisection stops at a 1.9 mV bracket and its marker and operating point were cut (comparator
+pair design notes). The agreement's block runs take 108 s against 1 minute, because the residue
+deck alone takes about 100 s (power-up, four cycles for the OTA's common mode to settle, and two
+chains of amplify phases); they now run once a sign-off run, not once an input. The convert bench
+takes 157 s on average against 3 minutes, and the model just over 2 minutes a corner.
 
-The whole of .ci/run took 28.1 minutes (1686 s) on 8 cores and 179.7 CPU-minutes (user and
-system time of every process, simulators and the flow included): the weytrip rows 22.0 minutes,
-its five planted faults 5.2 minutes, and the setup, build, tests, rule measure and the whole
-cmp_pair configuration under a minute. On a 2-core machine the same CPU time takes about
-90 minutes, within CI's 120. An earlier clean-clone run of the same circuits, with the residue
-rows on a bench of their own and the trip bracket at 0.94 mV, took 30.9 minutes and
-199.9 CPU-minutes; both were cut for this run.
+The whole of .ci/run took 24.0 minutes (1442.5 s) on 8 cores and 149.4 CPU-minutes (8876 s user
+and 87 s system time of every process, simulators and the flow included), within the 25 minutes
+and 150 CPU-minutes that CI allows, with 0.6 CPU-minutes to spare. Machines of one kind differ
+by up to 1.8 times in speed, so the same run may take up to 43 minutes and 269 CPU-minutes on a
+slower one. On 2 cores the 149.4 CPU-minutes take at least 75 minutes here, and up to about
+135 minutes on a slow machine, beyond CI's 120. A clean-clone run of commit 7308185 took
+48.1 minutes and 312 CPU-minutes on another machine of this kind, where this README then gave
+28.1 minutes and 179.7 CPU-minutes for the same circuits. The cuts since then: the
+agreement's block runs once a sign-off run in place of once a tt input (about 14 CPU-minutes),
+the convert bench's earlier start and 20 ns maximum step, kept only where every code, flag and
+power stayed within its printed resolution (converter design notes), the trip bench's slower
+marker and shorter operating point, and the two faults of the top level aimed at one conversion
+at fast, where no agreement runs.
 
 ## Planted faults
 
@@ -160,20 +179,20 @@ rerun stays short.
 | fault | slip | item | result in the sign-off run |
 |---|---|---|---|
 | uncrossed_lo_reference | the lo half's reference gates drawn as a plain mirror of the hi half, not crossed | cmp_pair LVS | caught |
-| code_left_out_of_reset | the code register is left out of the sequencer's reset | logic_reset | caught |
-| dac_selects_a_cycle_late | the sequencer starts its DAC selects one cycle late, while its RSD sum still counts the first digit | logic_bench | caught |
-| swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | digit_error_tt | caught |
-| swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_midscale_tt | caught |
-| small_feedback_caps_bank_a | bank A's feedback capacitors drawn 12.6 um square instead of 12.86 um, so its stage gain and DAC step are about 2% high | residue_gain (the model bench's fit) | caught |
+| code_left_out_of_reset | the code register is left out of the sequencer's reset | logic_reset | caught, 15 unknown outputs |
+| rounding_offset | 513 in place of 512 in the sequencer's rounding | logic_code | caught, 5171 exact-code misses, while logic_bench stays at 0 |
+| dac_selects_a_cycle_late | the sequencer starts its DAC selects one cycle late, while its RSD sum still counts the first digit | logic_bench | caught, 15184 failed checks |
+| swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | digit_error_fast | caught, 1 |
+| swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_midscale_fast | caught, 46 LSB |
+| small_feedback_caps_bank_a | bank A's feedback capacitors drawn 12.6 um square instead of 12.86 um, so its stage gain and DAC step are about 2% high | residue_gain_tt (the model bench's fit at tt) | caught, G = 2.018 |
 
 The two circuit faults that the specification asks for are swapped_dac_selects and
-small_feedback_caps_bank_a; the second moves a figure of the model (its stage gain). With dp and
-dn swapped, the agreement's residue run cannot fit its line, so the row agree has no value in that
-rerun while the convert run's codes are judged. The swapped references move the hi trip to
--125 mV and the lo trip to +125 mV. Between them the
-comparators give (dlo, dhi) = (0, 1), which the sequencer reads as digit 0, so the codes do not
-change. The sequencer flags that digit on its status output digit_error, which no working
-comparator pair sets, and the row digit_error_tt reads it.
+small_feedback_caps_bank_a; the second moves a figure of the model (its stage gain). The two faults
+of the top level are aimed at one conversion at fast, where the convert bench runs no agreement,
+so their reruns are one conversion each. The swapped references move the hi trip to -125 mV and
+the lo trip to +125 mV. Between them the comparators give (dlo, dhi) = (0, 1), which the sequencer
+reads as digit 0, so the codes do not change. The sequencer flags that digit on its status output
+digit_error, which no working comparator pair sets, and the row digit_error_fast reads it.
 
 ## Commands
 
