@@ -404,21 +404,21 @@ when any of the 25 points cannot be measured. The make target is not part of CI.
 temp   tt                 ss                 ff                 sf                 fs
 (C)    hi / lo (mV)       hi / lo (mV)       hi / lo (mV)       hi / lo (mV)       hi / lo (mV)
 ====== ================== ================== ================== ================== ==================
--40    +118.02 / -118.36  +128.31 / -128.73  +109.61 / -109.84  +125.50 / -125.89  +111.47 / -111.77
--10    +118.02 / -118.34  +127.38 / -127.78  +110.55 / -110.75  +124.57 / -124.93  +111.48 / -111.74
-27     +118.96 / -119.23  +127.38 / -127.75  +114.28 / -114.44  +125.52 / -125.84  +113.35 / -113.57
-55     +121.77 / -122.02  +129.27 / -129.60  +118.95 / -119.08  +128.33 / -128.63  +116.15 / -116.34
-85     +127.40 / -127.61  +132.07 / -132.39  +129.03 / -129.14  +133.02 / -134.23  +121.72 / -121.88
+-40    +120.36 / -119.29  +131.59 / -130.61  +111.02 / -109.84  +127.85 / -126.83  +112.88 / -111.76
+-10    +118.50 / -117.39  +129.72 / -128.71  +111.02 / -109.80  +125.98 / -124.93  +112.89 / -111.73
+27     +120.37 / -119.23  +129.73 / -128.68  +114.76 / -113.50  +125.99 / -126.77  +114.76 / -113.56
+55     +122.25 / -121.07  +129.74 / -130.54  +118.49 / -117.20  +127.87 / -128.62  +116.63 / -117.27
+85     +126.00 / -124.79  +133.49 / -132.39  +122.00 / -122.55  +131.62 / -130.47  +120.33 / -120.93
 ====== ================== ================== ================== ================== ==================
 
-Each figure is the centre of a bracket of 0.94 mV or less (the bench's bracket when this table was
-made), which is why tt gives the same upper
-trip at -40 and -10 C. The tt point at 27 C is the extracted figure of the table above. The
-largest error from +/-125 mV is -15.4 mV (hi at ff, -40 C). Every process drifts outward as the
-temperature rises, by 3.8 mV at ss and 19.4 mV at ff from -40 to 85 C, so the spread between
-processes shrinks from 18.7 mV at -40 C to 11.3 mV at 85 C. The supply is 1.2 V at every point,
-so the ss and ff figures differ from those of the slow and fast corners. The 25 runs took 91 s
-with two at once, 7.0 s per run on average and 8.0 s at most.
+Each figure is the centre of the bench's bracket of 1.9 mV or less, from a run of the drawing with
+p1d on its own track and M36 = 0.3u / 3u, so neighbouring temperatures can give the same trip. The
+tt point at 27 C is the extracted figure of the table above. The largest error from +/-125 mV is
++15.2 mV (lo at ff, -10 C). From -40 to 85 C the trips move outward, by 1.9 mV (hi) at ss and
+11.0 mV at ff, so the spread between processes shrinks from 20.6 mV at -40 C to 13.2 mV at 85 C.
+The supply is 1.2 V at every point, so the ss and ff figures differ from those of the slow and
+fast corners. The run time of this run was not recorded; with the first drawing and a 0.94 mV
+bracket the 25 runs took 91 s with two at once.
 
 .. image:: img/trip_temperature.png
 

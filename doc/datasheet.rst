@@ -179,22 +179,24 @@ and valid come out at the twelfth.
 
 Within a cycle the clock generator orders its edges as below. The minimum is what the row
 clock_order holds at every corner, and the tt column comes from the clkgen bench on the schematic
-(clock generator document, section Clock order).
+with the extracted comparator pair (clock generator document, section Clock order).
 
 =========== ================================================ ======= ========
 edge        event                                            minimum tt
                                                              (ns)    (ns)
 =========== ================================================ ======= ========
-clk rises   p2e falls, then lat rises                        0       3.29
+clk rises   p2e falls, then lat rises                        0       3.31
 clk rises   lat rises to p2 falls                            3       74.1
 clk rises   p2 falls to p1 or p1e rises                      1       2.71
 clk falls   the sequencer captures dhi and dlo, and its
             selects are valid at most 2 ns after clk falls
-clk falls   clk falls to lat falls                           1       2.17
+clk falls   clk falls to lat falls                           1       2.18
 clk falls   p1e falls to p1 falls (p1e is the sample         0.5     1.35
             instant)
-clk falls   p1 falls to p2 or p2e rises                      1       7.60
-clk falls   clk falls to p2 or p2e rises                     4       9.56
+clk falls   p1 falls to p2 or p2e rises                      1       7.62
+clk falls   clk falls to p2 or p2e rises                     4       9.59
+clk falls   the comparator pair's p1d falls, releasing its   1       2.60
+            input gates, to p2 or p2e rises
 =========== ================================================ ======= ========
 
 The comparators' outputs are valid once the decision time of the row decision (electrical
@@ -516,7 +518,7 @@ cancel its own offset, so a mismatch draw moves every code of a conversion by th
 the OTA's input pair and sinks are sized so that its offset spread is about 1.3 mV (converter
 offset design notes). The drawn comparator pair passes the kit's DRC deck and LVS in its own
 sign-off configuration and occupies 3012 um2. The model's DNL and INL at the worst SNDR corner
-(main curves) are within +/-0.10 and +/-0.15 LSB.
+(main curves) are within +/-0.11 and +/-0.15 LSB.
 
 Changes from the published comparator
 -------------------------------------
@@ -581,8 +583,8 @@ from .noise and kT/C.
 .. image:: img/model_linearity.png
 
 DNL and INL of the model at the same corner, from the code histogram of a ramp of 65536
-conversions with the estimated noise, from the same command: DNL from -0.08 to +0.10 LSB and INL
-from -0.09 to +0.15 LSB.
+conversions with the estimated noise, from the same command: DNL from -0.09 to +0.11 LSB and INL
+from -0.13 to +0.15 LSB.
 
 .. image:: img/cmp_pair_layout.png
 

@@ -94,9 +94,9 @@ The block figures are those of the die drawn with seed 7. The SNDR meets the spe
 and its 54 dB stretch at every corner, 0.4 to 0.5 dB below an ideal 9-bit quantiser (54.9 dB at -1
 dBFS), most of it from the estimated noise. The trip errors of this die (dvcm = 0) moved with the
 comparator's p1d change; in the run of commit ac7acb6 they were -8.4, +5.8, +4.7, -1.9 and -1.8,
--4.3 mV, and the SNDR 54.50, 54.50 and 54.45 dB. ``make model-plots``, run by hand before that
-change, gave the same SNDR as the sign-off run of that time at each corner, and at ff, the worst, a
-DNL from -0.08 to +0.10 LSB and an INL from -0.09 to +0.15 LSB.
+-4.3 mV, and the SNDR 54.50, 54.50 and 54.45 dB. ``make model-plots``, run by hand after the
+sign-off run, gave the same SNDR at each corner, and at ff, the worst, a DNL from -0.09 to +0.11
+LSB and an INL from -0.13 to +0.15 LSB (plots below).
 
 .. image:: img/model_spectrum.png
 
