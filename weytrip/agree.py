@@ -33,7 +33,6 @@ import numpy as np
 
 from . import model, ngspice, raw, residue, spectrum, trip
 
-VREF = 0.5
 # cycles 2 to 9 of a conversion amplify
 AMPLIFY_PHASES = 8
 # stages printed beside the fitted one: (name, gain, dac_step, offset), None taking the fitted value
@@ -86,7 +85,8 @@ def shared_block_runs(base, temp):
 
 def residue_differences(found, gain, dac_step, offset):
     """Transistor residue of each amplify phase less the model's, from that phase's input and digit (V)."""
-    return np.array([point.residue - (gain * point.volts - point.digit * dac_step * VREF + offset) for point in found])
+    return np.array([point.residue - (gain * point.volts - point.digit * dac_step * residue.VREF + offset)
+                     for point in found])
 
 
 def residue_figures(found, blocks):
