@@ -237,3 +237,16 @@ node named, and -0.13184 V at 7.086 us at node vrefp, both about 85 ns after clk
 ended), and moved the residue difference at tt by up to +0.020 mV. xtrtol = 2 moved it by +0.010 mV
 at -0.47168 V, with the same codes in the nine runs that finished before the set was stopped.
 Neither stays within the resolution of agree_residue, so the deck keeps ngspice's trtol of 1.
+
+Shared block runs keyed without the top level
+---------------------------------------------
+
+The agreement's block runs are made once a sign-off run and read by the other tt inputs under a
+key hashed from what they read. The first key held the three decks' text but not the files that
+they include, and the residue deck includes the converter's top level (spice/weytrip.spice).
+A planted fault in the top level, such as swapped DAC selects, would then have had the key of the
+clean project, and where the clean project's runs were at hand it would have read their fit.
+This was found by reading the key before any sign-off run used it.
+
+Fix: the key also hashes every file that a block deck includes. A test changes an included file
+and checks that the key changes.

@@ -49,7 +49,9 @@ so with an empty HOME and the system's python3 (/usr/bin/python3, 3.13) first on
 of shared/ beside the clone. `make setup` made .venv and installed requirements.txt into it, and
 the run passed its tests. The figures are those of its `signoff run` reports
 (build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json, with
-build/signoff/weytrip/spec/values.csv). Later commits change documents and plots only.
+build/signoff/weytrip/spec/values.csv). Later commits change documents and plots, and take one
+constant of weytrip/agree.py (VREF, the same 0.5 V) from weytrip/residue.py; they were checked
+with the tests, not with a whole CI run.
 The comparator pair is simulated from its extracted layout in every bench that holds it (trip,
 decision, settle, startup, clkgen, convert, and the model's block runs): `signoff run` extracts
 build/layout/cmp_pair.gds and puts that netlist in the decks. The other blocks (ota, mdac, clkgen
