@@ -22,17 +22,23 @@ xdrive4 p2 p2b vdda 0 inverter
 * Each phase 2 steps the Cs bottom plates by one staircase level, so the output
 * reaches the negated level. Ten idle cycles let the output common mode settle first; after
 * four, it was still 35 mV high at ff, 1.08 V, 85 C and took headroom from the first level.
-vstair stair 0 pwl(0 0 10.499u 0 10.5u -0.5 10.999u -0.5 11u 0
-+ 11.499u 0 11.5u -0.4 11.999u -0.4 12u 0
-+ 12.499u 0 12.5u -0.3 12.999u -0.3 13u 0
-+ 13.499u 0 13.5u -0.2 13.999u -0.2 14u 0
-+ 14.499u 0 14.5u -0.1 14.999u -0.1 15u 0
-+ 15.499u 0 15.5u 0 15.999u 0 16u 0
-+ 16.499u 0 16.5u 0.1 16.999u 0.1 17u 0
-+ 17.499u 0 17.5u 0.2 17.999u 0.2 18u 0
-+ 18.499u 0 18.5u 0.3 18.999u 0.3 19u 0
-+ 19.499u 0 19.5u 0.4 19.999u 0.4 20u 0
-+ 20.499u 0 20.5u 0.5 20.999u 0.5 21u 0)
+* The levels are 10 mV apart over the last 20 mV of each end, where the gain falls fastest.
+vstair stair 0 pwl(0 0 10.499u 0
++ 10.5u -0.5 10.999u -0.5 11u 0 11.499u 0
++ 11.5u -0.49 11.999u -0.49 12u 0 12.499u 0
++ 12.5u -0.48 12.999u -0.48 13u 0 13.499u 0
++ 13.5u -0.4 13.999u -0.4 14u 0 14.499u 0
++ 14.5u -0.3 14.999u -0.3 15u 0 15.499u 0
++ 15.5u -0.2 15.999u -0.2 16u 0 16.499u 0
++ 16.5u -0.1 16.999u -0.1 17u 0 17.499u 0
++ 17.5u 0 17.999u 0 18u 0 18.499u 0
++ 18.5u 0.1 18.999u 0.1 19u 0 19.499u 0
++ 19.5u 0.2 19.999u 0.2 20u 0 20.499u 0
++ 20.5u 0.3 20.999u 0.3 21u 0 21.499u 0
++ 21.5u 0.4 21.999u 0.4 22u 0 22.499u 0
++ 22.5u 0.48 22.999u 0.48 23u 0 23.499u 0
++ 23.5u 0.49 23.999u 0.49 24u 0 24.499u 0
++ 24.5u 0.5 24.999u 0.5 25u 0)
 einp_source inp_s 0 value={vcm+v(stair)/2}
 einn_source inn_s 0 value={vcm-v(stair)/2}
 rinp inp_s bottomp 500
@@ -55,11 +61,11 @@ xcomparatorn outn 0 cap_cmim w=5u l=5u
 
 .control
 save v(outp) v(outn) v(sump) v(sumn) v(stair) v(vdda) v(xota.foldp) v(xota.sourcep)
-tran 1n 21u
+tran 1n 25u
 let differential_out = v(outp)-v(outn)
 let differential_in = v(sumn)-v(sump)
 let common_out = (v(outp)+v(outn))/2
-meas tran output_cm find common_out at=15.99u
+meas tran output_cm find common_out at=17.99u
 
 * stack voltages of the outp side at both ends of its swing
 let source_vsd = v(vdda)-v(xota.sourcep)
@@ -67,14 +73,14 @@ let pcascode_vsd = v(xota.sourcep)-v(outp)
 let ncascode_vds = v(outp)-v(xota.foldp)
 meas tran source_vsd_top find source_vsd at=10.99u
 meas tran pcascode_vsd_top find pcascode_vsd at=10.99u
-meas tran ncascode_vds_bottom find ncascode_vds at=20.99u
-meas tran sink_vds_bottom find v(xota.foldp) at=20.99u
+meas tran ncascode_vds_bottom find ncascode_vds at=24.99u
+meas tran sink_vds_bottom find v(xota.foldp) at=24.99u
 
 * sample each level 10 ns before phase 2 ends
 let level = 0
-let count = 11
-let output = vector(11)
-let input = vector(11)
+let count = 15
+let output = vector(15)
+let input = vector(15)
 while level < count
   let instant = 10.99u + level*1u
   meas tran vod find differential_out at=$&instant
@@ -84,19 +90,35 @@ while level < count
   let level = level + 1
 end
 
-* secant gain between neighbouring levels, 0.1 V apart
-let gains = vector(10)
+* secant gain between neighbouring levels
+let gains = vector(16)
 let level = 0
-while level < 10
+while level < 14
   let gains[level] = (output[level+1]-output[level])/(input[level+1]-input[level])
   let level = level + 1
 end
-let upper_end_db = db(gains[0])
-let middle_db = db(gains[5])
-let lower_end_db = db(gains[9])
+
+* Incremental gain at each end of the range, from the slope of the parabola through the
+* three outermost levels, so that it is read at the end itself and not at a step's midpoint.
+let x0 = output[0]
+let x1 = output[1]
+let x2 = output[2]
+let slope = input[0]*(2*x0-x1-x2)/((x0-x1)*(x0-x2)) + input[1]*(x0-x2)/((x1-x0)*(x1-x2)) + input[2]*(x0-x1)/((x2-x0)*(x2-x1))
+let gains[14] = 1/slope
+let x0 = output[14]
+let x1 = output[13]
+let x2 = output[12]
+let slope = input[14]*(2*x0-x1-x2)/((x0-x1)*(x0-x2)) + input[13]*(x0-x2)/((x1-x0)*(x1-x2)) + input[12]*(x0-x1)/((x2-x0)*(x2-x1))
+let gains[15] = 1/slope
+
+let upper_end_db = db(gains[14])
+let upper_step_db = db(gains[0])
+let middle_db = db(gains[7])
+let lower_step_db = db(gains[13])
+let lower_end_db = db(gains[15])
 let output_top = output[0]
-let output_bottom = output[10]
-print upper_end_db middle_db lower_end_db output_top output_bottom
+let output_bottom = output[14]
+print upper_end_db upper_step_db middle_db lower_step_db lower_end_db output_top output_bottom
 let min_gain_db = db(vecmin(abs(gains)))
 print min_gain_db
 .endc
