@@ -58,12 +58,13 @@ cload_dlo dlo 0 5f
 .control
 option noinit
 
-* The operating point goes straight to ngspice's transient solution, 2 us in 10 ns steps, which
+* The operating point goes straight to ngspice's transient solution, 2 us in 20 ns steps, which
 * gives the same decisions as 4 us. Newton, gmin and source stepping fail in about half of the
 * mismatch samples at ss, because the decided latch leaves its internal nodes without current,
-* and their failed attempts cost 1 s. Steps of 100 ns stalled on one tail sizing, and steps of
-* 20 ns stopped at ibias with the drawn layout, and on the schematic without its wire loads.
-optran 0 0 0 10n 2u 0
+* and their failed attempts cost 1 s. Steps of 10 ns stopped at ibias in one mismatch sample at
+* slow, and steps of 100 ns stalled on one tail sizing. Where 10 ns steps finish, 20 ns steps give
+* the same trip points within one bisection step.
+optran 0 0 0 20n 2u 0
 set appendwrite
 save v(inp) v(inn) v(lat) v(dhi) v(dlo)
 + v(xdut.tin_hi) v(xdut.tref_hi) v(xdut.tin_lo) v(xdut.tref_lo)

@@ -3,7 +3,7 @@
 # runs outside CI, recorded in doc/crossings.rst
 CROSSINGS := mk/crossings.toml
 CROSSING_RUNS := build/crossings
-CROSSING_CORNERS := ss_1.32_85,ff_1.08_85,ff_1.32_-40,sf_1.08_-40,sf_1.32_85,fs_1.08_-40,fs_1.32_85,ss_bcs_1.08_-40,ff_wcs_1.32_85
+CROSSING_CORNERS := ss_1.32_85,ff_1.08_85,ff_1.32_-40,sf_1.08_-40,sf_1.32_85,fs_1.08_-40,fs_1.32_85,tt_1.08_-40,tt_1.08_85,tt_1.32_-40,tt_1.32_85,ss_1.08_85,ss_1.32_-40,ff_1.08_-40,ss_bcs_1.08_-40,ff_wcs_1.32_85
 CROSSING_INPUTS := -0.47168,-0.31348,-0.13184,-0.02051,0.03418,0.12207,0.29004,0.45605
 CROSSING_SIM := signoff sim $(CROSSINGS)
 CROSSING_COLLECT := python3 scripts/crossings.py
@@ -11,8 +11,8 @@ JOBS ?= 4
 CLOCK_SEEDS ?= 20
 CONVERT_SEEDS ?= 3
 
-# the crossings where the block benches come out worst (gain, clock order, decision and phase margins)
-CONVERT_CROSSINGS := ff_1.08_85,ff_1.32_-40,ss_bcs_1.08_-40
+# the crossings where the block benches come out worst (gain at 1.08 V and 85 C, clock order, decision and phase margins)
+CONVERT_CROSSINGS := ss_1.08_85,ff_1.08_85,ff_1.32_-40,ss_bcs_1.08_-40
 
 # signoff sim exits 1 whenever a row misses or has no figure (agree has no model yet), so its
 # status is dropped here and the collector fails on every run that printed no figures

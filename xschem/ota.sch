@@ -22,12 +22,12 @@ C {ipin.sym} -600 -240 0 0 {name=p15 lab=p2}
 C {ipin.sym} -600 -200 0 0 {name=p16 lab=p2b}
 
 T {input pair and tail} 0 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=1u w=115u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l_m1_d lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l_m1_g lab=vbp}
 C {lab_pin.sym} 20 -430 0 0 {name=l_m1_s lab=vdda}
 C {lab_pin.sym} 20 -400 0 0 {name=l_m1_b lab=vdda}
-T {twelve source units} 40 -410 0 0 0.2 0.2 {}
+T {23 source fingers, 11.5 uA in the bias units, since its 0.4 to 0.5 V drop adds 5%} 40 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -280 0 0 {name=M2 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -250 0 0 {name=l_m2_d lab=foldn}
 C {lab_pin.sym} 380 -280 0 0 {name=l_m2_g lab=inp}
@@ -41,48 +41,48 @@ C {lab_pin.sym} 820 -310 0 0 {name=l_m3_s lab=tail}
 C {lab_pin.sym} 820 -280 0 0 {name=l_m3_b lab=vdda}
 
 T {folding sinks} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=4u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_m4_d lab=foldp}
 C {lab_pin.sym} -20 0 0 0 {name=l_m4_g lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l_m4_s lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_m4_b lab=vss}
-T {eight sink units of current at 3.2 times their area for offset, 16u because the 4u channel has the lower threshold} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {six sink units, the bias block's 2u fingers at l=4u, so the ratio holds at every corner} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=4u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_m5_d lab=foldn}
 C {lab_pin.sym} 380 0 0 0 {name=l_m5_g lab=vbn}
 C {lab_pin.sym} 420 30 0 0 {name=l_m5_s lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l_m5_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M6 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M6 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l_m6_d lab=foldp}
 C {lab_pin.sym} 780 0 0 0 {name=l_m6_g lab=cmfb_gate}
 C {lab_pin.sym} 820 30 0 0 {name=l_m6_s lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l_m6_b lab=vss}
-T {a third of the sink under cmfb, 4u like M4} 840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four sink units under cmfb, two fifths of the sink} 840 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l_m7_d lab=foldn}
 C {lab_pin.sym} 1180 0 0 0 {name=l_m7_g lab=cmfb_gate}
 C {lab_pin.sym} 1220 30 0 0 {name=l_m7_s lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l_m7_b lab=vss}
 
 T {output stacks} 1600 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M12 l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M12 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -370 0 0 {name=l_m12_d lab=sourcep}
 C {lab_pin.sym} 1580 -400 0 0 {name=l_m12_g lab=vbp}
 C {lab_pin.sym} 1620 -430 0 0 {name=l_m12_s lab=vdda}
 C {lab_pin.sym} 1620 -400 0 0 {name=l_m12_b lab=vdda}
-T {six source units} 1640 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M13 l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four source units, 4 uA, so the cascode holds its gain near the top of the swing} 1640 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M13 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -370 0 0 {name=l_m13_d lab=sourcen}
 C {lab_pin.sym} 1980 -400 0 0 {name=l_m13_g lab=vbp}
 C {lab_pin.sym} 2020 -430 0 0 {name=l_m13_s lab=vdda}
 C {lab_pin.sym} 2020 -400 0 0 {name=l_m13_b lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -280 0 0 {name=M10 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -280 0 0 {name=M10 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -250 0 0 {name=l_m10_d lab=outp}
 C {lab_pin.sym} 1580 -280 0 0 {name=l_m10_g lab=vbpc}
 C {lab_pin.sym} 1620 -310 0 0 {name=l_m10_s lab=sourcep}
 C {lab_pin.sym} 1620 -280 0 0 {name=l_m10_b lab=vdda}
-T {six cascode units} 1640 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M11 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four cascode units, in weak inversion for the least saturation voltage} 1640 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M11 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -250 0 0 {name=l_m11_d lab=outn}
 C {lab_pin.sym} 1980 -280 0 0 {name=l_m11_g lab=vbpc}
 C {lab_pin.sym} 2020 -310 0 0 {name=l_m11_s lab=sourcen}
@@ -106,7 +106,7 @@ C {lab_pin.sym} -20 280 0 0 {name=l_m14_g lab=vbnc}
 C {lab_pin.sym} 20 310 0 0 {name=l_m14_s lab=fold_reference}
 C {lab_pin.sym} 20 280 0 0 {name=l_m14_b lab=vss}
 T {cascode unit replica} 40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M15 l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M15 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l_m15_d lab=fold_reference}
 C {lab_pin.sym} -20 400 0 0 {name=l_m15_g lab=vbn}
 C {lab_pin.sym} 20 430 0 0 {name=l_m15_s lab=vss}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 400 0 0 {name=l_m15_b lab=vss}
 T {one sink unit} 40 390 0 0 0.2 0.2 {}
 
 T {cascode boost amplifiers} 400 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 280 0 0 {name=M16 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 280 0 0 {name=M16 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 310 0 0 {name=l_m16_d lab=boost_tailp}
 C {lab_pin.sym} 380 280 0 0 {name=l_m16_g lab=vbp}
 C {lab_pin.sym} 420 250 0 0 {name=l_m16_s lab=vdda}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1220 530 0 0 {name=l_m20_d lab=boostp}
 C {lab_pin.sym} 1180 560 0 0 {name=l_m20_g lab=boost_mirrorp}
 C {lab_pin.sym} 1220 590 0 0 {name=l_m20_s lab=vss}
 C {lab_pin.sym} 1220 560 0 0 {name=l_m20_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 280 0 0 {name=M21 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 280 0 0 {name=M21 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 310 0 0 {name=l_m21_d lab=boost_tailn}
 C {lab_pin.sym} 1580 280 0 0 {name=l_m21_g lab=vbp}
 C {lab_pin.sym} 1620 250 0 0 {name=l_m21_s lab=vdda}
@@ -222,12 +222,13 @@ C {lab_pin.sym} 2420 790 0 0 {name=l_m31_d lab=cap_outn}
 C {lab_pin.sym} 2380 760 0 0 {name=l_m31_g lab=p1b}
 C {lab_pin.sym} 2420 730 0 0 {name=l_m31_s lab=outn}
 C {lab_pin.sym} 2420 760 0 0 {name=l_m31_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 760 0 0 {name=M32 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 760 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 730 0 0 {name=l_m32_d lab=cap_gatep}
 C {lab_pin.sym} 2780 760 0 0 {name=l_m32_g lab=p1}
 C {lab_pin.sym} 2820 790 0 0 {name=l_m32_s lab=cmfb}
 C {lab_pin.sym} 2820 760 0 0 {name=l_m32_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 760 0 0 {name=M33 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short and narrow, little charge into cmfb} 2840 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 760 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 730 0 0 {name=l_m33_d lab=cap_gaten}
 C {lab_pin.sym} 3180 760 0 0 {name=l_m33_g lab=p1}
 C {lab_pin.sym} 3220 790 0 0 {name=l_m33_s lab=cmfb}
@@ -246,12 +247,13 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l_m35_g lab=p2}
 C {lab_pin.sym} 1620 1030 0 0 {name=l_m35_s lab=vrefn}
 C {lab_pin.sym} 1620 1000 0 0 {name=l_m35_b lab=vss}
 T {nmos to vrefn} 1640 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=M36 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 0 {name=l_m36_d lab=cap_gatep}
 C {lab_pin.sym} 1980 1000 0 0 {name=l_m36_g lab=p2}
 C {lab_pin.sym} 2020 1030 0 0 {name=l_m36_s lab=vbn}
 C {lab_pin.sym} 2020 1000 0 0 {name=l_m36_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=M37 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short and narrow, little charge into the refresh caps} 2040 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l_m37_d lab=cap_gaten}
 C {lab_pin.sym} 2380 1000 0 0 {name=l_m37_g lab=p2}
 C {lab_pin.sym} 2420 1030 0 0 {name=l_m37_s lab=vbn}

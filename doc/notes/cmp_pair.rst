@@ -282,3 +282,21 @@ high after a low one). ``.option trtol=10`` moved one of six trial samples by on
 100 ns maximum step moved the inputs read at the lat edge by up to 0.2 mV at fast. None of these
 was kept. Meeting 5 s needs fewer decisions or a shorter quiet part of each cycle, and either
 changes the figures.
+
+Trip run stopped at ibias in its operating point
+------------------------------------------------
+
+After the bias block took its present unit devices (sink unit at l=4u, wider PMOS units), one
+mismatch sample of the trip rows (slow, sample 19, all three dvcm) stopped with "Transient op
+failed, timestep too small" and "trouble with node ibias" at the first timepoint of the 2 us
+transient operating point. The other 357 runs finished.
+
+Cause: numerics only. The same deck ran with 2, 5 or 20 ns steps in place of 10 ns, and with 0.5,
+1.5 or 2 pF on ibias in place of 1 pF.
+
+Fix: the operating point takes 20 ns steps. Every one of the 360 runs then finished
+(``signoff sim signoff/weytrip.toml trip -j 8``, extracted pair, schematic bias). Of the 357 runs
+that finish either way, 350 give the same trip points to the printed 0.1 uV, six move by 0.1 uV,
+and one (fast, dvcm = 0, sample 16) moves its upper trip by one bisection bracket, from -0.20 to
+-2.06 mV. trip_hi and trip_lo give 37.8 and -38.5 mV, both at slow. The step count of the operating
+point halves, so the bench does less work a run.
