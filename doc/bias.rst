@@ -16,22 +16,28 @@ mirror ratio holds across the output swing. vbn is taken from ibias through R2 (
 feedback off the mirror input.
 
 Every branch is drawn from the same four unit devices as the OTA, so that each OTA current is a
-width ratio of the bench current.
+ratio of finger counts of the bench current. A mirrored device takes its unit's finger width and
+length and differs only in its number of fingers, because the kit's narrow-width effect moves the
+current of a device whose fingers are narrower (OTA design notes).
 
-============== ===================== ==================
-unit           device                width per uA
-============== ===================== ==================
-nmos sink      sg13_lv_nmos, l=2u    1.25 um
-nmos cascode   sg13_lv_nmos, l=1u    2 um
-pmos source    sg13_lv_pmos, l=1u    5 um
-pmos cascode   sg13_lv_pmos, l=0.5u  4 um
-============== ===================== ==================
+============== ===================== ============ ============ ============================
+unit           device                finger       width per uA use
+============== ===================== ============ ============ ============================
+nmos sink      sg13_lv_nmos, l=4u    2 um         2 um         the OTA sinks' own length
+nmos cascode   sg13_lv_nmos, l=1u    2 um         2 um
+pmos source    sg13_lv_pmos, l=1u    5 um         10 um        weak inversion, 0.13 V at 85 C
+pmos cascode   sg13_lv_pmos, l=0.5u  4 um         16 um        weak inversion, 0.13 V at 85 C
+============== ===================== ============ ============ ============================
+
+The last column gives PSP's saturation voltage at 85 C for the PMOS units, at the OTA's 4 uA.
 
 vbnc and vbpc come from composite diodes. A cascode replica (M14, M9) sits on a long narrow device
 (M15, M8) whose gate shares the diode's gate, and the narrow device settles at the small drain
 voltage that the sinks and sources are meant to keep. Over the three corners the OTA sinks keep
-0.136 to 0.197 V and the PMOS sources 0.115 to 0.153 V at the ends of the output swing (gain
-bench), so each two-device stack at the OTA output fits in 0.29 V at ss, 1.08 V.
+0.137 to 0.198 V and the PMOS sources 0.105 to 0.147 V at the ends of the output swing (gain
+bench). At 1.08 V and 85 C, where each stack of an output has 0.29 V at the end of the range, the
+sinks keep 0.19 to 0.20 V and M8 (5u / 4u) splits the PMOS stack evenly, 0.145 to 0.148 V across
+the source and 0.139 to 0.142 V across the cascode.
 
 vtail is the gate voltage of M18, the diode-connected reference of the comparator tails
 (sg13_lv_nmos, W=2u, L=1u, ng=1). A cascoded PMOS mirror (M16, M17) feeds it 2 uA, and C1 (3 pF)
@@ -71,38 +77,38 @@ vtop    output    0.2 V, OTA input common mode and MDAC top-plate level
 Devices
 -------
 
-====== ============ ============ ==== ======================================
-device type         W / L        ng   purpose
-====== ============ ============ ==== ======================================
-M1     nmos         6.25u / 2u   5    input sink, five units
-M3     nmos         10u / 1u     5    input cascode, five units
-M0     nmos         0.5u / 4u    1    start-up, off in operation
-M4, M5 pmos         10u / 1u,    2    vbp branch, 2 uA
-                    8u / 0.5u
-M6, M7 nmos         4u / 1u,     2    vbp branch sink
-                    2.5u / 2u
-M8, M9 pmos         2.5u / 4u,   1    vbpc composite diode, 1 uA
-                    4u / 0.5u
-M10,   nmos         2u / 1u,     1    vbpc branch sink
-M11                 1.25u / 2u
-M12,   pmos         5u / 1u,     1    vbnc branch source, 1 uA
-M13                 4u / 0.5u
-M14,   nmos         2u / 1u,     1    vbnc composite diode
+====== ============ ============ ===== ======================================
+device type         W / L        ng    purpose
+====== ============ ============ ===== ======================================
+M1     nmos         10u / 4u     5     input sink, five units
+M3     nmos         10u / 1u     5     input cascode, five units
+M0     nmos         0.5u / 4u    1     start-up, off in operation
+M4, M5 pmos         20u / 1u,    4, 8  vbp branch, 2 uA
+                    32u / 0.5u
+M6, M7 nmos         4u / 1u,     2, 2  vbp branch sink
+                    4u / 4u
+M8, M9 pmos         5u / 4u,     1, 4  vbpc composite diode, 1 uA
+                    16u / 0.5u
+M10,   nmos         2u / 1u,     1, 1  vbpc branch sink
+M11                 2u / 4u
+M12,   pmos         10u / 1u,    2, 4  vbnc branch source, 1 uA
+M13                 16u / 0.5u
+M14,   nmos         2u / 1u,     1, 1  vbnc composite diode
 M15                 0.5u / 4u
-M16,   pmos         10u / 1u,    2    vtail source, 2 uA
-M17                 8u / 0.5u
-M18    nmos         2u / 1u      1    comparator tail reference
-M19,   pmos         10u / 1u,    2    vtop level source, 2 uA
-M20                 8u / 0.5u
-M21    nmos         4u / 1u      2    replica of the follower
-M22    nmos         4u / 1u      2    vtop follower
-M23    nmos         2.5u / 2u    2    follower sink, 2 uA
-R1     rppd         0.5u / 180u       sets vtop
-R2     rppd         0.5u / 20u        vbn filter
-C1     cap_cmim     45u x 45u         vtail decoupling, 3 pF
-C2     cap_cmim     35u x 35u         vtop decoupling, 1.8 pF
-C5     cap_cmim     26u x 26u         vbn filter, 1 pF
-====== ============ ============ ==== ======================================
+M16,   pmos         20u / 1u,    4, 8  vtail source, 2 uA
+M17                 32u / 0.5u
+M18    nmos         2u / 1u      1     comparator tail reference
+M19,   pmos         20u / 1u,    4, 8  vtop level source, 2 uA
+M20                 32u / 0.5u
+M21    nmos         4u / 1u      2     replica of the follower
+M22    nmos         4u / 1u      2     vtop follower
+M23    nmos         4u / 4u      2     follower sink, 2 uA
+R1     rppd         0.5u / 180u        sets vtop
+R2     rppd         0.5u / 20u         vbn filter
+C1     cap_cmim     45u x 45u          vtail decoupling, 3 pF
+C2     cap_cmim     35u x 35u          vtop decoupling, 1.8 pF
+C5     cap_cmim     26u x 26u          vbn filter, 1 pF
+====== ============ ============ ===== ======================================
 
 C3 and C4 (5 fF on vbp and ibias) are estimated wire loads.
 
@@ -116,20 +122,20 @@ last cycle. Power includes the bench current.
 ================================== ======== ======== ========
 figure                             tt       slow     fast
 ================================== ======== ======== ========
-vbp (V)                            0.808    0.608    1.015
-vbpc (V)                           0.658    0.480    0.848
-vbnc (V)                           0.451    0.507    0.397
-vbn (V)                            0.319    0.396    0.244
+vbp (V)                            0.840    0.635    1.053
+vbpc (V)                           0.725    0.538    0.921
+vbnc (V)                           0.450    0.507    0.397
+vbn (V)                            0.313    0.381    0.247
 vtail (V)                          0.305    0.386    0.228
-vtop (V)                           0.204    0.211    0.198
-current of the tail reference (uA) 2.03     2.01     2.05
-power with ibias (uW)              18.2     16.4     20.1
-startup.settle_us (us)             1.49     1.49     1.49
+vtop (V)                           0.204    0.211    0.197
+current of the tail reference (uA) 2.02     2.01     2.04
+power with ibias (uW)              18.2     16.3     20.0
+startup.settle_us (us)             1.49     0        1.49
 ================================== ======== ======== ========
 
 The tail current is read from a replica of M18 in the bench whose drain copies vtail. The start-up
 figure is set by the OTA output common mode, and every bias level is already within 2% when the
-ramp ends.
+ramp ends. At slow the common mode too is within 2% by then, so the bench prints 0.
 
 The start-up bench at the sf and fs corners and the other crossings is in the crossings document
 (2.49 us at most, at ff, 1.32 V, -40 C).

@@ -8,7 +8,8 @@ a third pass over the drawn comparator, the model, the flow and the CI budget, r
 first clean-clone run. Rows 16 to 28 come from a pass over the built converter with both
 configurations signed off, in three parts (the comparator pair with its layout and extraction,
 the residue stage and the model, the sequencer with its flow and logic bench), beside a
-clean-clone CI run on a fresh machine. Rows 20 to 23, 27 and 28 are still open. The last column names the test or run that covers each case, with its
+clean-clone CI run on a fresh machine. Row 29 records a fault that a finer gain bench found
+later. Rows 20 to 23 and 28 are still open. The last column names the test or run that covers each case, with its
 result where it has run, and says where that test does not exist yet.
 
 .. list-table::
@@ -305,10 +306,16 @@ result where it has run, and says where that test does not exist yet.
    * - 27
      - The crossings table predates the OTA's resize.
      - low
-     - Open. It is taken up after the OTA's last change.
-     - Not covered yet.
+     - The crossings were run again with the present OTA and bias block.
+     - ``make crossings``, recorded in the crossings document.
    * - 28
      - Three seeds say nothing of the converter's offset yield.
      - medium
      - Open. It is taken up after the OTA's last change.
      - Not covered yet.
+   * - 29
+     - At 1.08 V, 85 C the least incremental gain fell to 57.5 dB in the range's last 20 mV,
+       hidden by a 0.1 V secant.
+     - high
+     - Weak-inversion PMOS units, 4 uA output branches, centred common mode.
+     - Row gain_hot_low_supply, 65.2 dB.

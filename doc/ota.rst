@@ -9,19 +9,28 @@ shorted in phase 1 and the residue is amplified in phase 2. outp - outn = A (inp
 Signal path
 -----------
 
-The input pair M2 and M3 (32u / 1u) carries 6.5 uA a side near weak inversion, which gives a gm
-of 128 uS at tt, 154 uS at slow and 113 uS at fast (operating point of the OTA with its bias
-block, outputs balanced by an ideal common-mode loop). Its drains fold into the sinks M4 to M7
-(12 uA a side), and the output branches carry 6 uA through the NMOS cascodes M8 and M9 and the
-PMOS stack M10 to M13. The tail M1 carries 12 uA. The tail, the PMOS sources and the cascodes
-are whole numbers of the bias block's unit devices.
+The input pair M2 and M3 (32u / 1u) carries 6.2 uA a side near weak inversion, which gives a gm
+of 124 uS at tt, 149 uS at slow and 109 uS at fast. Its drains fold into the sinks M4 to M7
+(10 uA a side), and the output branches carry 4 uA through the NMOS cascodes M8 and M9 and the
+PMOS stack M10 to M13. These figures come from the gain bench at midscale, with the OTA and its
+bias block on their schematics. The tail, the sinks, the PMOS sources and the PMOS cascodes are
+whole numbers of the bias block's unit devices, with the unit's finger width and length, so every
+mirror ratio holds at every corner. The tail is 11.5 units (23 fingers), because at its 0.35 to
+0.7 V drop it carries about 5% more than the units, which sit at 0.1 to 0.15 V. It carries
+12.3 uA at tt.
+
+The output branches carry less than the input pair, so each output's resistance is high for the
+input pair's gm, and the PMOS stack runs in weak inversion. At 1.08 V and 85 C the two stacks of
+an output share 0.58 V at the ends of the +/-0.5 V range, and the saturation voltage of every
+device there is 0.13 to 0.14 V. The PMOS source and cascode units (10 and 16 um per uA) keep the
+PMOS stack's gm/gds at 46 to 48 with 0.15 and 0.14 V across them, where the narrower units of the
+first design had 12.
 
 The stage does not cancel the OTA's input offset, so the input pair and the sinks are sized for
-it. The sinks are 4u long, twice the bias block's 2u unit, at 3.2 times the area of eight and
-four units. The longer channel has the lower threshold, so their widths (16u and 8u) are chosen
-for the current of the 2u units (8.3 and 4.3 uA at tt) rather than for the unit's W/L. The sigma
-of the input offset is about 1.3 mV, from the kit's threshold mismatch and each device's gm, and
-the converter offset design notes give the estimate by device.
+it. The sinks are 4u long, with the area of six and four units. The sigma of the input offset is
+about 1.2 mV, from the kit's threshold mismatch and each device's gm at tt (input pair 0.55 mV,
+fixed sinks 0.56 mV, cmfb sinks 0.47 mV, PMOS sources 0.37 mV, boost amplifiers 0.61 mV), by the
+method of the converter offset design notes.
 
 The NMOS cascodes are gain-boosted because sg13_lv_nmos has a gm ro of only 17 to 36 at 0.2 V of
 Vds for L from 0.5u to 4u (a dc sweep of gm and gds at tt), against 50 to 1000 for sg13_lv_pmos.
@@ -29,24 +38,29 @@ With the cascode gates on vbnc the same OTA reaches only 51.8 dB at midscale at 
 amplifier is a PMOS pair (M17 and M18, M22 and M23, 1 uA tail) with an NMOS mirror load. It
 compares its folding node with fold_reference and drives the cascode gate. The PMOS pair works at
 the folding level of 0.13 to 0.2 V, and its long narrow devices keep a large Vgs so that the boost
-output can rise to the 0.4 to 0.5 V that the cascode gate needs. fold_reference comes from the
+output can rise to the 0.4 to 0.6 V that the cascode gate needs. fold_reference comes from the
 replica M14 over M15, so vbnc sets the folding level rather than driving the cascode gates
-directly.
+directly. The boost loop has a gain of about 14 at the low end of the range at 85 C, and the NMOS
+cascode of the low output runs with 0.09 to 0.10 V across it there.
 
 C7 and C8 (0.39 pF each) load the outputs. They hold the phase margin of the hold configuration,
-where the OTA sees only the comparators, against the poles of the folding nodes, which the larger
-input pair and sinks load. They lower the amplify-phase crossover at tt to 4.4 MHz.
+where the OTA sees only the comparators, against the poles of the folding nodes. They lower the
+amplify-phase crossover at tt to 4.2 MHz.
 
 Common-mode feedback
 --------------------
 
-C1 and C2 (0.1 pF) sense the output common mode onto cmfb, which drives M6 and M7, a third of each
-sink, through R1. The refresh caps C3 and C4 (0.1 pF) are charged in phase 2, from vrefp and vrefn
-on the output side and vbn on the gate side. In phase 1 they are switched across C1 and C2. The
-outputs are shorted then, so the differential charge of the refresh caps never reaches the
+C1 and C2 (0.1 pF) sense the output common mode onto cmfb, which drives M6 and M7, two fifths of
+each sink, through R1. The refresh caps C3 and C4 (0.1 pF) are charged in phase 2, from vrefp and
+vrefn on the output side and vbn on the gate side. In phase 1 they are switched across C1 and C2.
+The outputs are shorted then, so the differential charge of the refresh caps never reaches the
 amplify phase. In steady state the output common mode is (vrefp + vrefn)/2 plus the difference
-between cmfb and vbn, which is the systematic imbalance of the PMOS sources and NMOS sinks. Each
-phase 1 halves the remaining common-mode error, because the refresh caps equal the sense caps.
+between cmfb and vbn, plus the charge that the switches on the cmfb side leave on cmfb and on the
+refresh caps, divided by 0.2 pF. The sinks share the bias block's unit, so cmfb stays within 2 mV
+of vbn, and the four cmfb-side switches are 0.3u / 0.13u, so their charge moves the common mode by
+only a few millivolts. The phase-2 output common mode lies within 5 mV of vdda/2 at 1.08 V and
+within 11 mV at 1.32 V, over tt, ss and ff from -40 to 85 C. Each phase 1 halves the remaining
+common-mode error, because the refresh caps equal the sense caps.
 
 R1 (1.2 kOhm) is where the stability bench breaks the common-mode loop. Its pole with the sink
 gates is above 500 MHz.
@@ -54,10 +68,12 @@ gates is above 500 MHz.
 Switches
 --------
 
-All switches are L = 0.3u, which has the narrowest dead band of the lengths swept at ss,
-1.08 V, -40 C (28 kOhm um at worst, near 0.6 V, for a transmission gate). The output reset
-M26 and M27 (4u each) thus has at most 7 kOhm there. The refresh switches are 0.5u, PMOS to vrefp and
-NMOS to vrefn and vbn.
+The switches that pass the outputs or the references are L = 0.3u, which has the narrowest dead
+band of the lengths swept at ss, 1.08 V, -40 C (28 kOhm um at worst, near 0.6 V, for a
+transmission gate). The output reset M26 and M27 (4u each) thus has at most 7 kOhm there. The
+refresh switches to the references are 0.5u, PMOS to vrefp and NMOS to vrefn. The four switches
+that pass only cmfb and vbn (M32, M33, M36, M37) are NMOS at 0.3u / 0.13u, since those levels
+lie at 0.2 to 0.4 V, where an NMOS has no dead band.
 
 Ports
 -----
@@ -87,26 +103,28 @@ Devices
 =========== ======== ============= ==== ==========================================
 device      type     W / L         ng   purpose
 =========== ======== ============= ==== ==========================================
-M1          pmos     60u / 1u      12   tail, 12 uA
+M1          pmos     115u / 1u     23   tail, 11.5 source units, 12.3 uA at tt
 M2, M3      pmos     32u / 1u      8    input pair, sized for offset
-M4, M5      nmos     16u / 4u      16   fixed sinks, 8 uA, sized for offset
-M6, M7      nmos     8u / 4u       8    sinks under cmfb, 4 uA
+M4, M5      nmos     12u / 4u      6    fixed sinks, six units, 6 uA
+M6, M7      nmos     8u / 4u       4    sinks under cmfb, four units, 4 uA
 M8, M9      nmos     12u / 1u      6    boosted cascodes
-M10, M11    pmos     24u / 0.5u    6    PMOS cascodes
-M12, M13    pmos     30u / 1u      6    PMOS sources, 6 uA
+M10, M11    pmos     64u / 0.5u    16   PMOS cascodes, four units
+M12, M13    pmos     40u / 1u      8    PMOS sources, four units, 4 uA
 M14, M15    nmos     2u / 1u,      1    folding level replica, 1 uA
-                     1.25u / 2u
-M16, M21    pmos     5u / 1u       1    boost tails, 1 uA
+                     2u / 4u
+M16, M21    pmos     10u / 1u      2    boost tails, one unit, 1 uA
 M17, M18,   pmos     0.5u / 2u     1    boost pairs
 M22, M23
 M19, M20,   nmos     1u / 2u       1    boost mirror loads
 M24, M25
 M26, M27    nmos,    4u / 0.3u     1    output reset
             pmos
-M28 to M33  nmos,    0.5u / 0.3u   1    cmfb share in phase 1
+M28 to M31  nmos,    0.5u / 0.3u   1    cmfb share in phase 1, output side
             pmos
-M34 to M37  pmos,    0.5u / 0.3u   1    cmfb refresh in phase 2
+M32, M33    nmos     0.3u / 0.13u  1    cmfb share in phase 1, cmfb side
+M34, M35    pmos,    0.5u / 0.3u   1    cmfb refresh in phase 2, reference side
             nmos
+M36, M37    nmos     0.3u / 0.13u  1    cmfb refresh in phase 2, vbn side
 C1, C2      cap_cmim 8u x 8u            cmfb sense, 0.1 pF
 C3, C4      cap_cmim 8u x 8u            cmfb refresh, 0.1 pF
 C7, C8      cap_cmim 16u x 16u          output compensation, 0.39 pF
@@ -121,13 +139,20 @@ Benches
 The gain bench puts the OTA in the amplify configuration with Cs = Cf = 0.5 pF per side, the
 summing nodes reset to vtop in phase 1, a 1 pF sampling bank and 40 fF of comparator on each
 output, and phases from pulse sources with 1 ns edges through inverters. In each phase 2 the Cs
-bottom plates step by one level of a staircase from -0.5 to +0.5 V in 0.1 V steps, through
-500 ohm, so the differential output walks the same levels. Both the output and the input of the
-OTA are read 10 ns before the end of each phase 2. The incremental gain between neighbouring
-levels is the change of the output over the change of the input, and gain.min_gain_db is the
-least of the ten. Repeating the tt run with a 250 kHz clock changed the result by 0.02 dB, so
-the levels are settled when they are read. The staircase starts after ten idle cycles, once the
-output common mode has settled from power-up (see the design notes).
+bottom plates step through 500 ohm to one level of a staircase, so the differential output walks
+the negated levels. The levels are -0.5 to +0.5 V in 0.1 V steps, with two more 10 mV inside
+each end (+/-0.49 and +/-0.48 V), where the gain falls fastest. Both the output and the input of
+the OTA are read 10 ns before the end of each phase 2. The gain between neighbouring levels is
+the change of the output over the change of the input, and the incremental gain at each end of
+the range is the inverse slope, at the end itself, of the parabola through the three outermost
+levels. gain.min_gain_db is the least of these, which is the least incremental gain over the
+range. The staircase starts after ten idle cycles, once the output common mode has settled from
+power-up (see the design notes).
+
+The levels are not fully settled at the ends of the range after 490 ns at 85 C. The same bench
+with a 500 kHz and a 250 kHz clock gave 74.37 and 74.50 dB at tt against 74.20 dB, and 65.77 and
+67.22 dB at ss, 1.08 V, 85 C against 65.23 dB (runs outside signoff on the same netlists). The
+bench reads the lower figure, at the converter's own clock.
 
 The stability bench breaks the differential loop at the outputs and the common-mode loop across
 R1, and applies Middlebrook's double injection (voltage, then current) in an ac sweep from 10 kHz
@@ -150,45 +175,49 @@ The start-up bench is described with the bias block.
 Results
 -------
 
-All figures come from the schematic, from ``signoff sim signoff/weytrip.toml BENCH --corner
-CORNER``. Power is the average over the last cycle of the start-up bench.
+All figures come from the schematic, from ``signoff sim signoff/weytrip.toml gain stability settle
+startup noise --corner tt,slow,fast``. The gain rows at 1.08 V and 85 C come from the same command
+with ``--at vdd=1.08 --at temp=85``. Power is the average over the last cycle of the start-up
+bench.
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-gain.min_gain_db (dB)               69.2         68.6         69.4
-gain at midscale (dB)               70.9         70.5         71.1
-output common mode in phase 2 (V)   0.612        0.527        0.695
-stability.diff_pm_deg (deg)         73.6 hold    67.2 hold    74.0 hold
-differential pm in amplify (deg)    89.9         93.2         88.9
-amplify crossover (MHz)             4.4          5.0          4.2
-stability.cm_pm_deg (deg)           82.8 reset   81.1 reset   82.9 reset
-reset cm crossover (MHz)            7.5          7.8          6.9
-power (uW)                          33.9         30.4         37.6
+gain.min_gain_db (dB)               74.2         74.1         73.9
+gain at midscale (dB)               75.6         75.9         75.1
+gain.min_gain_db at 1.08 V, 85 C    66.1         65.2         66.6
+(dB)
+output common mode in phase 2 (V)   0.605        0.543        0.669
+the same at 1.08 V, 85 C (V)        0.543        0.541        0.545
+stability.diff_pm_deg (deg)         73.6 hold    67.2 hold    73.9 hold
+differential pm in amplify (deg)    89.7         93.1         88.8
+amplify crossover (MHz)             4.2          4.9          4.0
+stability.cm_pm_deg (deg)           83.4 reset   79.7 reset   83.9 reset
+reset cm crossover (MHz)            7.3          8.5          6.3
+settle.error_mv (mV)                0.0055       0.0012       0.0084
+time to within 1 mV (ns)            201          179          215
+power (uW)                          28.3         25.4         31.3
 =================================== ============ ============ ============
 
-The reset common-mode crossover is a third of what it was with 2u sinks, because the gates of M6
-and M7 (64 um2 together) load cmfb behind the 0.1 pF sense caps. Its margin rose.
+The stacks of outp keep these voltages at the ends of the range (gain bench):
 
-At slow the outp stacks keep these voltages at the ends of the swing (gain bench): PMOS source
-0.116 V and PMOS cascode 0.188 V with outp at 0.79 V, NMOS sink 0.136 V and NMOS cascode 0.140 V
-with outp at 0.30 V.
+=================================== ============ ============ ============ ============
+figure                              tt           slow         fast         slow at
+                                                                           1.08 V, 85 C
+=================================== ============ ============ ============ ============
+PMOS source, outp at the top (V)    0.128        0.105        0.147        0.148
+PMOS cascode, outp at the top (V)   0.218        0.182        0.255        0.142
+NMOS cascode, outp at the bottom    0.187        0.155        0.221        0.091
+(V)
+NMOS sink, outp at the bottom (V)   0.168        0.137        0.198        0.200
+=================================== ============ ============ ============ ============
 
-One run takes 15 s for gain, 6 s for stability and 60 s for start-up at tt.
+A gain run takes about 25 s, a stability run 4 s and a start-up run 75 s at tt.
 
-The stability bench was also run outside CI at the nine crossings of the crossings document
-(``signoff sim mk/crossings.toml stability --corner ss_1.32_85,ff_1.08_85,ff_1.32_-40,
-sf_1.08_-40,sf_1.32_85,fs_1.08_-40,fs_1.32_85,ss_bcs_1.08_-40,ff_wcs_1.32_85``). The least
-differential margin was 65.4 deg (hold, ss transistors with bcs passives at -40 C and 1.08 V) and
-the least common-mode margin 80.9 deg (reset, same case).
-
-The gain, stability and start-up benches at all nine crossings, including ss and ff against the
-opposite passives, are in the crossings document, run with the earlier sizes (input pair
-16u / 0.5u, sinks 2u long, C7 and C8 0.2 pF). The gain row was missed there at ff, 1.08 V and
-85 C (56.85 dB) while the bench read its first level after four idle cycles. With ten, the same
-crossing gave 62.02 dB, and the row gain_low_supply keeps it. With the present sizes that row
-gives 61.73 dB (``signoff sim signoff/weytrip.toml gain settle stability --corner tt,slow,fast``,
-schematic).
+The gain bench was also run outside CI at every crossing of 1.08 and 1.32 V with -40 and 85 C for
+tt, ss and ff, and the block benches at the crossings of the crossings document, which gives the
+figures. The least gain over those crossings is 65.2 dB, at ss, 1.08 V and 85 C, the case that
+the row gain_hot_low_supply holds with tt and ff.
 
 Noise
 -----
@@ -216,8 +245,8 @@ signoff/weytrip.toml noise --corner tt,slow,fast``.
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-noise.ota_noise_uv (uV rms)         241.8        212.7        280.9
-noise.bandwidth_mhz (MHz)           4.33         4.86         4.12
+noise.ota_noise_uv (uV rms)         225.8        199.0        262.8
+noise.bandwidth_mhz (MHz)           4.14         4.68         3.93
 noise.rppd_noise_ratio              1.000        1.000        1.000
 =================================== ============ ============ ============
 

@@ -24,3 +24,19 @@ Cause: the narrow device of the vbpc composite diode was too weak, so it dropped
 
 Fix: M8 widened to 2.5u. The sources now keep 0.12 to 0.15 V, and at slow the gain bench reads
 0.115 V across the source and 0.172 V across the cascode with outp at 0.79 V.
+
+Sources took the cascode's room once the PMOS units were widened
+----------------------------------------------------------------
+
+With the PMOS source and cascode units four times as wide and M8 still 2.5u / 4u, the gain bench
+at 1.08 V and 85 C read 0.196 to 0.202 V across the OTA's PMOS source and 0.077 to 0.080 V across
+its cascode with outp at the top of the range, over ss, tt and ff (runs outside signoff on variant
+netlists, OTA design notes).
+
+Cause: the wider cascode replica M9 needs less source-gate voltage, so the same drop across M8
+leaves the source with more of the stack than it needs in weak inversion.
+
+Fix: M8 widened to 5u. The source now keeps 0.145 to 0.148 V and the cascode 0.139 to 0.142 V at
+1.08 V and 85 C, and 0.105 to 0.147 V and 0.182 to 0.255 V at the sign-off corners. The source
+unit later went back to twice its first width, with the same M8 and the same split (OTA design
+notes).
