@@ -13,7 +13,8 @@ The bench current enters at ibias, the drain of the cascode M3 above the sink M1
 is tied to the top of the stack, so M1 runs at the same drain voltage as the OTA sinks and the
 mirror ratio holds across the output swing. vbn is taken from ibias through R2 (10 kOhm) and
 1 pF (C5), which keeps kicks from the OTA sink gates and the refresh switches of its common-mode
-feedback off the mirror input.
+feedback off the mirror input. Every mirror gate hangs on vbn, the block's own sinks M7, M11 and
+M23 too, so ibias carries only M1, the start-up device M0 and the cascode M3 (bias design notes).
 
 Every branch is drawn from the same four unit devices as the OTA, so that each OTA current is a
 ratio of finger counts of the bench current. A mirrored device takes its unit's finger width and

@@ -195,31 +195,30 @@ CORNER``.
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-held input (mV)                     499.74       499.76       499.69
-residue after 5 us (mV)             498.96       499.26       499.41
-2 x held - VREF (mV)                499.48       499.52       499.37
-time to within 1 mV of final (ns)   191.9        172.4        204.1
-settle.error_mv at 400 ns (mV)      0.0027       0.00060      0.00053
-time per run (s)                    60           64           61
+held input (mV)                     499.82       499.86       499.74
+residue after 5 us (mV)             499.13       499.51       500.21
+2 x held - VREF (mV)                499.64       499.72       499.49
+time to within 1 mV of final (ns)   201.3        179.1        214.9
+settle.error_mv at 400 ns (mV)      0.0055       0.0012       0.0084
+time per run (s)                    84           82           72
 =================================== ============ ============ ============
 
 The residue is within 1 mV of its final value about 200 ns into the amplify phase, so the read at
-400 ns leaves about twice the time needed. The OTA's input pair and sinks were enlarged for offset
-and its output caps C7 and C8 doubled to 0.39 pF (residue amplifier document, section Signal path),
-which slowed the step by 42 to 52 ns. With the earlier sizes the figures were 144.1, 130.6 and
-151.7 ns, and the error at 400 ns at fast (5.9 uV) was a drift of the residue at 85 C of 1.5 uV/us,
-read with extra measures in one run of the fast deck outside CI.
+400 ns leaves about twice the time needed. The OTA's output branches carry 4 uA (residue amplifier
+document, section Signal path), which slows the step by 7 to 11 ns against the 6 uA of the
+earlier sizes (191.9, 172.4 and 204.1 ns), and with the sizes before those, 144.1, 130.6 and
+151.7 ns. The time per run comes from a run with eight simulations at once on a shared machine.
 
-The residue differs from twice the held input by -0.52 mV at tt, -0.26 mV at slow and +0.04 mV at
-fast, which is under 0.3 LSB. That static error is not part of the settle row.
+The residue differs from twice the held input by -0.51 mV at tt, -0.20 mV at slow and +0.73 mV at
+fast, which is under 0.4 LSB. That static error is not part of the settle row.
 
 With the earlier OTA sizes the same bench was run once outside CI with ``--at vin=-0.5`` at tt,
 which gave the mirror of the positive step (0.00058 mV, 144.1 ns to within 1 mV), and at two
 crossings of the specification's ranges: slow at 85 C (0.0018 mV, 181.5 ns) and fast at 1.08 V
 (0.0046 mV, 153.3 ns). Each run took 52 to 56 s.
 
-The settle bench at all nine crossings, including passives at the opposite corner, is in the
-crossings document (0.0045 mV at worst, at ff, 1.08 V, 85 C, with the earlier OTA sizes). The
+The settle bench at the crossings of the specification's ranges, including passives at the
+opposite corner, is in the crossings document. The
 converter with mismatch is in the crossings document and in the converter offset design notes.
 
 Stage gain and DAC step

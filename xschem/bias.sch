@@ -55,7 +55,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l_m6_s lab=vbp_sink}
 C {lab_pin.sym} 420 0 0 0 {name=l_m6_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M7 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 90 0 0 {name=l_m7_d lab=vbp_sink}
-C {lab_pin.sym} 380 120 0 0 {name=l_m7_g lab=ibias}
+C {lab_pin.sym} 380 120 0 0 {name=l_m7_g lab=vbn}
 C {lab_pin.sym} 420 150 0 0 {name=l_m7_s lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l_m7_b lab=vss}
 
@@ -79,7 +79,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l_m10_s lab=vbpc_sink}
 C {lab_pin.sym} 820 0 0 0 {name=l_m10_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M11 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 90 0 0 {name=l_m11_d lab=vbpc_sink}
-C {lab_pin.sym} 780 120 0 0 {name=l_m11_g lab=ibias}
+C {lab_pin.sym} 780 120 0 0 {name=l_m11_g lab=vbn}
 C {lab_pin.sym} 820 150 0 0 {name=l_m11_s lab=vss}
 C {lab_pin.sym} 820 120 0 0 {name=l_m11_b lab=vss}
 
@@ -158,7 +158,7 @@ C {lab_pin.sym} 2420 0 0 0 {name=l_m22_b lab=vss}
 T {follower} 2440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=M23 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 90 0 0 {name=l_m23_d lab=vtop}
-C {lab_pin.sym} 2380 120 0 0 {name=l_m23_g lab=ibias}
+C {lab_pin.sym} 2380 120 0 0 {name=l_m23_g lab=vbn}
 C {lab_pin.sym} 2420 150 0 0 {name=l_m23_s lab=vss}
 C {lab_pin.sym} 2420 120 0 0 {name=l_m23_b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2400 260 0 0 {name=C2 model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
@@ -170,7 +170,7 @@ T {vbn output filter} 800 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 800 520 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 490 0 0 {name=l_r2_p lab=ibias}
 C {lab_pin.sym} 800 550 0 0 {name=l_r2_m lab=vbn}
-T {keeps sink gate kicks off the mirror input} 840 510 0 0 0.2 0.2 {}
+T {every mirror gate hangs on vbn, so ibias carries only M1, M0 and M3} 840 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 520 0 0 {name=C5 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 490 0 0 {name=l_c5_t lab=vbn}
 C {lab_pin.sym} 1200 550 0 0 {name=l_c5_b lab=vss}

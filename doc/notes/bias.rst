@@ -40,3 +40,25 @@ Fix: M8 widened to 5u. The source now keeps 0.145 to 0.148 V and the cascode 0.1
 1.08 V and 85 C, and 0.105 to 0.147 V and 0.182 to 0.255 V at the sign-off corners. The source
 unit later went back to twice its first width, with the same M8 and the same split (OTA design
 notes).
+
+Time step collapsed at ibias once the sinks were 4u long
+--------------------------------------------------------
+
+With the sink unit at l=4u and the block's own sinks M7, M11 and M23 on ibias, runs stopped with
+"Timestep too small ... trouble with node ibias": one mismatch sample of the trip rows at slow in
+its transient operating point, and the start-up bench at ss, bcs passives, 1.08 V, -40 C
+(``make crossings``). With 1 pF on ibias in the start-up bench, as the other benches have, the
+same bench stopped at tt instead, 3 ns after a clk edge at 22 us. Each stop moved or vanished with
+the pin capacitance (0.5, 1 or 2 pF), the step limit or the solver's truncation tolerance, and
+none came with a visible kick on ibias (the waveforms before the stop are flat to 10 uV).
+
+Cause: numerical, at ibias, the high-gain node of the cascoded input diode (M1 under M3), where
+the three long sinks M7, M11 and M23 added 40 um2 of gate beside M1's. Raising the transient
+iteration limit from 10 to 40 left every stop where it was, while a tighter truncation tolerance
+(trtol = 3) let three of them run through at 40% more time a run.
+
+Fix: M7, M11 and M23 take their gates from vbn, behind R2 and C5, like the OTA sinks, so ibias
+carries only M1, the start-up device M0 and the cascode M3. The same failing decks then ran
+through (eight start-up runs at tt and at ss, bcs passives, 1.08 V, -40 C, with 0, 0.5, 1 and
+2 pF on ibias and a 20 ns step limit, and the trip sample at slow with 10 ns operating-point
+steps). The DC levels do not change, since no current flows in R2.
