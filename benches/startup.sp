@@ -14,8 +14,6 @@ vclk_source clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclk clk_s clk 500
 cclk clk 0 10f
 
-* the bench current source with the 1 pF of its pin and wiring, as in the other benches
-cibias ibias 0 1p
 xbias supply_bias 0 ibias vbp vbpc vbnc vbn vtail vtop bias
 xclock vdda 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat clkgen
 

@@ -14,6 +14,7 @@ from weytrip.convert import INPUTS, ideal_code  # noqa: E402
 
 CONFIG = Path(__file__).resolve().parent.parent / "mk" / "crossings.toml"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 DVCM = (-0.1, 0.0, 0.1)
 CLOCK = "clkgen.margin_ns"
 
@@ -47,6 +48,10 @@ def figures(run):
     logs = [run / "run.log", run / "post.log"]
     if not logs[0].exists():
         raise Missing(f"no run in {run}")
+    # an aborted transient still runs the deck's control block, which then prints figures of the
+    # part before the stop
+    if ABORTED.search(logs[0].read_text(errors="replace")):
+        raise Missing(f"{run}: {stopped(run)}")
     for log in filter(Path.exists, logs):
         for line in log.read_text(errors="replace").split("\n"):
             match = VALUE.match(line)

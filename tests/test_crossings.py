@@ -41,6 +41,14 @@ def test_an_aborted_convert_run_fails_with_its_cause(tmp_path):
         crossings.convert_point(tmp_path, "convert", "slow", 0.03418)
 
 
+def test_figures_of_an_aborted_run_fail_with_its_cause(tmp_path):
+    text = ("doAnalyses: TRAN:  Timestep too small; time = 1.50026e-05, timestep = 6.25e-21: trouble with node \"ibias\"\n"
+            "tran simulation(s) aborted\nsettle_us = 0.0000000000e+00\n")
+    run = write_run(tmp_path, "startup", "tt_1.32_-40", [], text)
+    with pytest.raises(crossings.Missing, match="timestep too small at 15.003 us"):
+        crossings.figure(run, "startup.settle_us")
+
+
 def test_a_code_error_that_does_not_follow_from_the_code_fails(tmp_path):
     text = "code_read = 2.0e+01\ncode_error_lsb = 0\npower_uw = 54.7\n"
     write_run(tmp_path, "convert", "tt", [("vin", -0.47168)], text)

@@ -58,7 +58,11 @@ iteration limit from 10 to 40 left every stop where it was, while a tighter trun
 (trtol = 3) let three of them run through at 40% more time a run.
 
 Fix: M7, M11 and M23 take their gates from vbn, behind R2 and C5, like the OTA sinks, so ibias
-carries only M1, the start-up device M0 and the cascode M3. The same failing decks then ran
-through (eight start-up runs at tt and at ss, bcs passives, 1.08 V, -40 C, with 0, 0.5, 1 and
-2 pF on ibias and a 20 ns step limit, and the trip sample at slow with 10 ns operating-point
-steps). The DC levels do not change, since no current flows in R2.
+carries only M1, the start-up device M0 and the cascode M3. The DC levels do not change, since no
+current flows in R2. The start-up bench keeps its bare current source on ibias. With the 1 pF pin
+of the other benches it stopped again at one crossing in sixteen (tt, 1.32 V, -40 C), with
+vntol = 1e-7 as well at two of nineteen, with the cmfb-side switches 0.18u long at slow, and with
+method=trap at four of nineteen, while with the bare source every one of the nineteen runs at the
+16 crossings of the crossings document and at tt, slow and fast ran through (``signoff sim
+mk/crossings.toml startup --corner ...``). The trip sample at slow also ran through with 10 ns
+operating-point steps on this drawing of the bias block.

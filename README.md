@@ -122,8 +122,9 @@ The flow's slow and fast Liberty are the kit's 1.08 V, 125 C and 1.32 V, -40 C l
 The runs outside CI (crossings of the specification's ranges, mismatch of the clock order, the
 converter and the residue stage, the solver tolerance and time step of the convert bench, trip
 points against temperature) are recorded with their commands in the crossings, comparator pair,
-mdac and converter documents; the crossings were run with the OTA's earlier sizes and the first
-drawing of the comparator pair.
+mdac and converter documents. The crossings were run with the present circuits, and the mismatch
+runs of the clock order, the converter and the residue stage with earlier ones, as those documents
+say.
 
 The project's own measure of two kit rules on the drawn comparator (`make rules`, printed by CI,
 gating nothing; the kit's DRC deck in `signoff run` judges the rules): the farthest point of an N+
@@ -206,7 +207,7 @@ digit_error, which no working comparator pair sets, and the row digit_error_fast
 | `make layout-png` | renders doc/img/cmp_pair_layout.png from the GDS |
 | `make trip CORNER=ss VDD=1.08 TEMP=-40` | bisects the differential input over clocked decisions on the extracted comparator pair and prints both trip points against +/-125 mV |
 | `make convert CORNER=tt` | runs the whole converter in ngspice, with the extracted comparator pair and the sequencer co-simulated through d_cosim and Verilator, and prints the codes of the 8 DC inputs beside their ideal codes |
-| `make crossings` | every block bench at the crossings of the specification's ranges, and convert at the three worst (doc/crossings.rst) |
+| `make crossings` | every block bench at the 16 crossings of the specification's ranges, and convert at the four worst (doc/crossings.rst) |
 | `make mismatch-clock` | clock_order with fixed-seed mismatch at fast and at ff, 1.32 V, -40 C |
 | `make mismatch-convert` | convert with 3 fixed seeds at tt and slow, all 8 inputs |
 | `make residue CORNER=tt` | runs the residue bench and prints its points and the fitted stage gain, DAC step and offset |
