@@ -139,6 +139,6 @@ figure is set by the OTA output common mode, and every bias level is already wit
 ramp ends. At slow the common mode too is within 2% by then, so the bench prints 0.
 
 The start-up bench at the sf and fs corners and the other crossings is in the crossings document
-(2.49 us at most, at ff, 1.32 V, -40 C).
+(1.49 us at most).
 
 Not run: mismatch, and a supply ramp faster or slower than 10 us.

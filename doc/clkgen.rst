@@ -120,8 +120,9 @@ The least margin is always p1e to p1 at the falling edge, and it is smallest at 
 where the weak stages are fastest. p1d to p2 is the next least, with 0.40 ns over its minimum
 at ff and -40 C. The row clock_order holds at every corner.
 
-The clock order with 20 mismatch seeds at fast and at ff, 1.32 V, -40 C, and at every crossing
-of the specification's ranges, is in the crossings document (0.306 ns at least, at ff, 1.32 V,
--40 C). Those runs were made before the bench read p1d, and were not repeated.
+The clock order at every crossing of the specification's ranges is in the crossings document
+(0.34 ns at least, at ff, 1.32 V, -40 C). The runs there with 20 mismatch seeds at fast and at
+ff, 1.32 V, -40 C (0.306 ns at least) were made before the bench read p1d, and were not
+repeated.
 
 Not run: an extracted layout of the clock generator, which stays a schematic.

@@ -8,11 +8,10 @@ pairings, and the passives need not follow the transistors. The runs below take 
 and the convert bench to those crossings, run mismatch where matching sets a margin, and test a
 looser simulator tolerance for the convert bench. They run outside CI.
 
-Every figure here comes from the schematic, run before the comparator pair was drawn, with the
-pair's estimated wire loads already removed. None comes from an extracted layout or from the
-model. The runs also predate the OTA's larger input pair and sinks (OTA document); with the present
-sizes only the stability bench was repeated at all nine crossings, and the other block benches at
-the sign-off corners (converter offset design notes).
+The crossings below come from the present circuits: the OTA, MDAC, clock generator and bias block
+on their schematics and the comparator pair from its extracted layout, as signoff puts them in
+every bench. None comes from the model. The convert tolerance and mismatch runs further down were
+made with earlier circuits, as each section says.
 
 Crossings
 ---------
@@ -20,6 +19,9 @@ Crossings
 mk/crossings.toml includes signoff/weytrip.toml and adds the crossings as corners, so each run is
 a ``signoff sim`` of the project's own benches and rows. CI runs only the configurations in
 signoff/, so these corners never enter a sign-off run. Passives means res, cap and hbt together.
+Besides the sign-off corners, the crossings take every other pairing of 1.08 and 1.32 V with
+-40 and 85 C for tt, ss and ff, those pairings for sf and fs at the ends that move the trip points
+most, and ss and ff against the opposite passives.
 
 =================== ======= ======== ====== ====
 corner              process passives supply temp
@@ -32,6 +34,13 @@ corner              process passives supply temp
 ``sf_1.32_85``      sf      typ      1.32   85
 ``fs_1.08_-40``     fs      typ      1.08   -40
 ``fs_1.32_85``      fs      typ      1.32   85
+``tt_1.08_-40``     tt      typ      1.08   -40
+``tt_1.08_85``      tt      typ      1.08   85
+``tt_1.32_-40``     tt      typ      1.32   -40
+``tt_1.32_85``      tt      typ      1.32   85
+``ss_1.08_85``      ss      wcs      1.08   85
+``ss_1.32_-40``     ss      wcs      1.32   -40
+``ff_1.08_-40``     ff      bcs      1.08   -40
 ``ss_bcs_1.08_-40`` ss      bcs      1.08   -40
 ``ff_wcs_1.32_85``  ff      wcs      1.32   85
 =================== ======= ======== ====== ====
@@ -39,10 +48,13 @@ corner              process passives supply temp
 Results
 -------
 
-Each block bench ran once at each crossing. The convert bench ran at the 8 DC inputs at the three
-crossings where the block benches come out worst: ``ff_1.08_85`` (gain), ``ff_1.32_-40`` (clock
-order and start-up) and ``ss_bcs_1.08_-40`` (decision time, phase margins and trip points). The
-figures are those that ``make crossings`` printed, from the schematic.
+Each block bench ran once at each crossing. The convert bench ran at the 8 DC inputs at the four
+crossings where the block benches come out worst: ``ss_1.08_85`` (gain and decision time),
+``ff_1.08_85`` (gain with fast transistors), ``ff_1.32_-40`` (clock order) and
+``ss_bcs_1.08_-40`` (phase margins and trip points). The figures are those that ``make
+crossings`` printed, from the schematic with the extracted comparator pair. The start-up column
+comes from ``signoff sim mk/crossings.toml startup --corner ...`` at the same 16 crossings, run
+after the start-up bench went back to its bare current source on ibias (bias design notes).
 
 ======== ====================== ================================================ ==========
 column   figure                 condition                                        limit
@@ -50,7 +62,7 @@ column   figure                 condition                                       
 trip hi  trip.hi_error_mv       worst of dvcm = -0.1, 0 and +0.1 V, no mismatch  +/-60 mV
 trip lo  trip.lo_error_mv       as trip hi                                       +/-60 mV
 decision decision.delay_ns      cload = 20f                                      3 ns
-gain     gain.min_gain_db                                                        60 dB min
+gain     gain.min_gain_db       least incremental gain over +/-0.5 V             60 dB min
 settle   settle.error_mv                                                         1 mV
 diff pm  stability.diff_pm_deg                                                   60 deg min
 cm pm    stability.cm_pm_deg                                                     45 deg min
@@ -69,92 +81,61 @@ corner              trip  trip  decision gain  settle    diff  cm pm startup clo
                     hi    lo                             pm
                     (mV)  (mV)  (ns)     (dB)  (mV)      (deg) (deg) (us)    (ns)  (LSB) (uW)
 =================== ===== ===== ======== ===== ========= ===== ===== ======= ===== ===== =====
-``ss_1.32_85``      9.72  -10.2 1.825    67.39 0.002207  74.34 80.11 1.49    1.004
-``ff_1.08_85``      -3.58 4.05  1.68     56.85 0.004502  73.1  79.33 1.49    0.909 0     49.5
-``ff_1.32_-40``     -13.7 13.3  1.26     69.96 0.002413  73.2  78.63 2.49    0.339 1     61.6
-``sf_1.08_-40``     2.36  -3.77 1.77     66.77 0.0005972 69.85 77.26 1.49    0.998
-``sf_1.32_85``      10.6  -11.1 1.58     67.11 0.0002088 73.88 79.91 1.49    0.751
-``fs_1.08_-40``     -13.6 13.1  1.88     67.3  0.0006492 71.78 78.05 1.49    1.007
-``fs_1.32_85``      -1.98 2.45  1.69     67.61 0.0002367 74.43 79.95 1.49    0.75
-``ss_bcs_1.08_-40`` 14.6  -16   2.1      67.33 0.0003399 66.42 75.55 1.49    1.181 1     48.5
-``ff_wcs_1.32_85``  -6.43 6.89  1.5      67.54 0.001439  74.91 80.31 1.49    0.689
+``ss_1.32_85``      12.3  -11   2.266    72.73 0.03778   74.99 83.86 1.49    1.005
+``ff_1.08_85``      -10.3 9.64  2.034    66.63 0.01202   72.71 83.53 1.49    0.911 0     44.5
+``ff_1.32_-40``     -15.8 15.3  1.521    76.2  0.00111   73.22 83.34 1.49    0.34  1     55.4
+``sf_1.08_-40``     10.3  -9.37 2.09     73.55 4.963e-05 69.37 81.41 0       1
+``sf_1.32_85``      12.3  -11   1.962    73.29 0.01996   74.4  83.93 1.49    0.753
+``fs_1.08_-40``     -15.9 16.9  2.202    74.12 8.907e-05 71.34 82.35 1.49    1.01
+``fs_1.32_85``      -6.66 6.16  2.07     73.79 0.02085   74.75 83.89 1.49    0.751
+``tt_1.08_-40``     -10.3 9.39  2.13     73.99 8.628e-05 70.47 81.99 0.49    1.01
+``tt_1.08_85``      10.4  -9.25 2.36     66.08 0.02207   72.95 83.36 1.49    1.268
+``tt_1.32_-40``     -6.48 7.65  1.73     76.44 0.0002253 73.7  83.32 1.49    0.504
+``tt_1.32_85``      6.5   -5.17 2.01     73.64 0.02075   74.6  83.92 1.49    0.754
+``ss_1.08_85``      17.8  -18.7 2.753    65.29 0.04287   72.47 82.86 0.49    1.755 0     43.4
+``ss_1.32_-40``     6.62  -5.54 1.99     76.61 0.001171  73.71 83.11 1.49    0.691
+``ff_1.08_-40``     -19.6 18.8  1.83     73.73 0.001054  71.27 82.65 1.49    0.683
+``ss_bcs_1.08_-40`` 27.2  -24.4 2.445    74.15 0.0003124 65.36 79.69 0       1.182 1     43.6
+``ff_wcs_1.32_85``  -12.9 12.5  1.82     72.63 0.03455   75.47 84.06 1.49    0.69
 =================== ===== ===== ======== ===== ========= ===== ===== ======= ===== ===== =====
 
-Every run finished and printed its figures, so no block stops working at any crossing. The
-converter's codes at the three crossings match the ideal codes, apart from 1 LSB at -0.47168 V at
-``ff_1.32_-40`` and ``ss_bcs_1.08_-40`` (code 15 against 14), the same error that tt gives.
-
-Miss: gain at ff, 1.08 V, 85 C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The row gain is missed at ``ff_1.08_85``, with gain.min_gain_db = 56.854 dB against its 60 dB. It
-is the only row that a crossing misses. The gain bench printed there
-(build/crossings/blocks/spec/gain/ff_1.08_85/run.log):
-
-======================= ============== ===================
-figure                  ``ff_1.08_85`` ``ss_bcs_1.08_-40``
-======================= ============== ===================
-upper_end_db (dB)       56.854         67.561
-middle_db (dB)          67.794         69.518
-lower_end_db (dB)       62.054         67.329
-output_cm (V)           0.56045        0.54986
-source_vsd_top (V)      0.14796        0.11545
-pcascode_vsd_top (V)    0.088827       0.17011
-ncascode_vds_bottom (V) 0.11856        0.1637
-sink_vds_bottom (V)     0.19109        0.13649
-======================= ============== ===================
-
-The gain drops at the upper end of the swing, with outp near 0.81 V, where the PMOS cascode on the
-outp side has 89 mV across it. The lower end loses 5 dB as well, with 119 mV across the NMOS cascode. Every
-other crossing keeps at least 0.113 V on each device of the stack at both ends of the swing. At
-the same crossing the convert bench gave the ideal code at all 8 inputs, so the lost gain does not
-move a code there.
-
-The upper end is the first level of the gain bench's staircase, which it read after four idle
-cycles, and the output common mode was still settling then (0.594 V against 0.559 V settled), so
-outp stood 35 mV higher than it does in operation. The gain bench now runs ten idle cycles first,
-and the same crossing gives 62.02 dB at the upper end and 62.06 dB at the lower end, with 0.151 V
-across the PMOS source and 0.120 V across the cascode. Rerun with ``signoff sim mk/crossings.toml
-gain`` (schematic), the nine crossings give:
-
-=================== ==========
-corner              gain (dB)
-=================== ==========
-``ss_1.32_85``      68.71
-``ff_1.08_85``      62.02
-``ff_1.32_-40``     69.96
-``sf_1.08_-40``     66.77
-``sf_1.32_85``      68.25
-``fs_1.08_-40``     67.30
-``fs_1.32_85``      68.84
-``ss_bcs_1.08_-40`` 67.33
-``ff_wcs_1.32_85``  68.62
-=================== ==========
-
-At 1.08 V and 85 C the other processes give 62.10 dB (ss), 61.62 dB (sf) and 62.27 dB (fs). The
-case is kept as the row gain_low_supply (ff, 1.08 V, 85 C), which CI runs. The design notes of the
-OTA record the two circuit changes tried before the bench was found at fault.
+Every run finished and printed its figures, and every crossing meets every row. The least gain is
+65.29 dB, at ss, 1.08 V and 85 C, and every crossing at 1.08 V and 85 C keeps at least 65.2 dB:
+the row gain_hot_low_supply, which the same command ran at every crossing with vdd = 1.08 V and
+temp = 85 C, gave 65.25 dB with sf transistors, 66.59 dB with fs, 65.84 dB with ss against bcs
+passives and 66.01 dB with ff against wcs passives. The decision time is longest at ss, 1.08 V,
+85 C (2.75 ns), where the specification does not state the row. The converter's codes at the four
+crossings match the ideal codes, apart from 1 LSB at -0.47168 V at ``ff_1.32_-40`` and
+``ss_bcs_1.08_-40`` (code 15 against 14), the same error that tt gives. A startup figure of 0
+means that every net was within 2% of its final value when the ramp ended.
 
 Run times
 ~~~~~~~~~
 
-Four runs at once on the shared machine, from each run's log.
+Eight runs at once on the shared machine, from each run's log.
 
 ========= ==== ======== ========
 bench     runs mean (s) most (s)
 ========= ==== ======== ========
-trip      27   5        6
-decision  9    6        8
-gain      9    11       12
-settle    9    47       50
-stability 9    2        4
-startup   9    51       56
-clkgen    9    36       39
-convert   24   157      167
+trip      48   10       13
+decision  16   15       22
+gain      16   36       45
+settle    16   109      129
+stability 16   7        9
+startup   19   108      133
+clkgen    16   66       74
+convert   32   362      544
 ========= ==== ======== ========
+
+The start-up runs include tt, slow and fast. The convert runs shared the machine with the mismatch
+samples that the row convert_mismatch adds at each corner named with ``--corner``.
 
 Convert tolerance
 -----------------
+
+This section and the mismatch runs below were made with earlier circuits: the OTA before its
+output branches went to 4 uA, the bias block with its 2u sink unit, and the comparator pair on
+its schematic.
 
 The convert bench runs under signoff's ``[spice] options``, method=gear and reltol=1e-4. A deck
 can set its own tolerance with an ``.option reltol=1e-3`` line, because ngspice applies the last
@@ -302,9 +283,9 @@ transfer curve (an offset of up to about 8 mV at the input) rather than bending 
 nodes are reset to vtop, so the stage does not cancel the OTA's offset. Three seeds give no useful
 sigma, and the convert rows are judged only without mismatch, but with mismatch the converter does
 not keep its codes within 2 LSB. This is kept as the row convert_mismatch (3 seeds at tt, one
-mid-scale input), which CI runs. These runs used the earlier OTA sizes. The OTA's input pair and
-sinks were enlarged afterwards, and the row is now met (converter offset design notes); the
-crossings and the mismatch runs of this document were not repeated with the present sizes. Power moves by
+mid-scale input), which CI runs. These runs used the OTA sizes before the earlier of two later
+resizes. The first enlarged the input pair and sinks, after which the row is met (converter offset
+design notes), and the mismatch runs of this document were not repeated after either. Power moves by
 2.4 uW at tt and 2.6 uW at slow between seeds. Each
 run took 171 s at tt and 174 s at slow on average, with four runs at once.
 
@@ -314,7 +295,8 @@ Commands
 Each target prints its table and leaves its runs and the printed figures (spec/values.csv and each
 run's log) under build/crossings. ``signoff sim`` exits non-zero whenever a row misses or has no
 figure (agree has no model yet), so the targets go on past it, and scripts/crossings.py fails on
-every run that printed no figures. Every target runs four simulations at once (JOBS).
+every run that printed no figures or whose transient stopped. Every target runs four simulations
+at once unless JOBS says otherwise (the crossings above ran with JOBS=8).
 
 ========================= =================================================================
 target                    runs
@@ -325,8 +307,8 @@ target                    runs
 ``make crossings``        ``signoff sim mk/crossings.toml trip --corner X --samples 0 --at
                           dvcm=-0.1,0,0.1``, then ``... decision gain settle stability startup
                           clkgen --corner X``, then ``... convert --corner
-                          ff_1.08_85,ff_1.32_-40,ss_bcs_1.08_-40``, where X lists the nine
-                          crossings
+                          ss_1.08_85,ff_1.08_85,ff_1.32_-40,ss_bcs_1.08_-40``, where X lists
+                          the 16 crossings
 ``make mismatch-clock``   ``signoff sim mk/crossings.toml clkgen --corner fast,ff_1.32_-40
                           --samples 20``
 ``make mismatch-convert`` ``signoff sim mk/crossings.toml convert_seeded --corner tt,slow
@@ -340,4 +322,5 @@ Not run
 -------
 
 Mismatch at the crossings apart from the clock order at ``ff_1.32_-40``, the convert bench at the
-six other crossings, more than 3 convert seeds, and any extracted layout or model figure.
+twelve other crossings, more than 3 convert seeds, the mismatch and tolerance runs with the
+present circuits, an extracted layout of any block but the comparator pair, and any model figure.

@@ -214,10 +214,11 @@ NMOS sink, outp at the bottom (V)   0.168        0.137        0.198        0.200
 
 A gain run takes about 25 s, a stability run 4 s and a start-up run 75 s at tt.
 
-The gain bench was also run outside CI at every crossing of 1.08 and 1.32 V with -40 and 85 C for
-tt, ss and ff, and the block benches at the crossings of the crossings document, which gives the
-figures. The least gain over those crossings is 65.2 dB, at ss, 1.08 V and 85 C, the case that
-the row gain_hot_low_supply holds with tt and ff.
+The block benches were also run outside CI at the 16 crossings of the crossings document, among
+them every pairing of 1.08 and 1.32 V with -40 and 85 C for tt, ss and ff. The least gain there
+is 65.3 dB, at ss, 1.08 V and 85 C, the case that the row gain_hot_low_supply holds with tt and
+ff, and the least differential margin 65.4 deg (hold, ss transistors with bcs passives at 1.08 V
+and -40 C).
 
 Noise
 -----
