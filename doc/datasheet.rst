@@ -214,22 +214,19 @@ Electrical characteristics
 --------------------------
 
 The figures are those of the sign-off reports of one run of ``bash .ci/run`` on a clean clone of
-commit 30b70b6 (the README's results come from the same run). The run column names the bench of
-that run. Limits are the specification's, apart from the project's own rows (gain_low_supply,
+commit d37f0aa (the README's results come from the same run). The run column names the bench of
+that run. Limits are the specification's, apart from the project's own rows (gain_hot_low_supply,
 clock_order, convert_mismatch, convert_midscale_fast, digit_error_fast, digit_error,
 agree_residue, residue_gain, residue_gain_tt, residue_dac_step, and the logic and flow rows
 beyond logic_bench and logic_reset). The flow rows have no corner of their own: the flow times
 its slow and fast corners in one run, and the figure stands in the tt column.
 
-Against the clean-clone run of commit ac7acb6 that this table showed before, the trip rows are
-judged with the input common mode stepped by dvcm after the gates' release, on the pair with p1d
-on its own track and M36 = 0.3u / 3u: trip_hi moved by -0.6, +13.1 and -1.9 mV at tt, slow and
-fast, and trip_lo by +3.0, +15.3 and +2.3 mV, most of the change at slow from the common-mode
-step at dvcm = +0.1 V (comparator pair document, Input common mode). The decision time stayed at
-2.49 ns. Power went from 54.9, 48.7 and 62.5 uW to 54.8, 48.6 and 62.3 uW at tt, slow and fast,
-with the convert bench's earlier start, the pair's change and the bench's loads on ibias, dhi and
-dlo (converter design notes), and the model's SNDR fell by 0.10, 0.03 and 0.08 dB with its die's
-new trip errors (model document).
+Against the clean-clone run of commit 30b70b6 that this table showed before, the OTA's output
+stacks and common-mode level were redesigned for its gain at 1.08 V and 85 C, the bias block took
+the OTA's new unit devices, and the gain rows read the least incremental gain at the ends of the
+range. The gain at 1.08 V and 85 C went from 57.5 to 59.4 dB on the present bench to 65.3 to
+66.6 dB, power from 54.8, 48.6 and 62.3 uW to 49.1, 43.6 and 55.9 uW at tt, slow and fast, and the
+model's SNDR by +0.14, +0.21 and -0.05 dB. The trip points moved by 0.4 mV at most.
 
 .. list-table::
    :header-rows: 1
@@ -248,16 +245,16 @@ new trip errors (model document).
        0, +0.1 V (mV)
      - 60
      - 21.0
-     - 37.7
-     - 17.2
+     - 37.8
+     - 16.8
      - extracted layout
      - trip
    * - trip_lo
      - lower trip error from -125 mV, as trip_hi (mV)
      - 60
-     - 22.4
-     - 38.6
-     - 21.5
+     - 22.6
+     - 38.5
+     - 21.4
      - extracted layout
      - trip
    * - decision
@@ -269,27 +266,27 @@ new trip errors (model document).
      - extracted layout
      - decision (both configurations)
    * - gain
-     - least OTA DC gain over +/-0.5 V (dB)
+     - least incremental OTA DC gain over +/-0.5 V (dB)
      - 60 min
-     - 69.2
-     - 68.6
-     - 69.4
+     - 74.2
+     - 74.1
+     - 73.9
      - schematic
      - gain
-   * - gain_low_supply
-     - the same at ff, 1.08 V, 85 C, in the fast column (dB)
+   * - gain_hot_low_supply
+     - the same at 1.08 V and 85 C, with each corner's transistors and passives (dB)
      - 60 min
-     -
-     -
-     - 61.7
+     - 66.1
+     - 65.3
+     - 66.6
      - schematic
      - gain
    * - settle
      - residue error 400 ns into amplify, full-scale step (mV)
      - 1
-     - 0.0027
-     - 0.0006
-     - 0.0004
+     - 0.0051
+     - 0.0011
+     - 0.0073
      - schematic, extracted cmp_pair
      - settle
    * - stability_diff
@@ -297,22 +294,22 @@ new trip errors (model document).
      - 60 min
      - 73.6
      - 67.2
-     - 74.0
+     - 73.9
      - schematic
      - stability
    * - stability_cm
      - worst common-mode phase margin (deg)
      - 45 min
-     - 82.8
-     - 81.1
-     - 82.9
+     - 83.4
+     - 79.7
+     - 83.9
      - schematic
      - stability
    * - startup
      - end of the supply ramp to every bias within 2% (us)
      - 10
      - 1.49
-     - 1.49
+     - 0
      - 1.49
      - schematic, extracted cmp_pair
      - startup
@@ -328,8 +325,8 @@ new trip errors (model document).
      - worst code error at the 8 DC inputs (LSB)
      - 2
      - 1
-     - 1
      - 0
+     - 1
      - schematic, extracted cmp_pair
      - convert
    * - convert_midscale_fast
@@ -360,15 +357,15 @@ new trip errors (model document).
      - analog blocks and clock generator with the bias current, 100 kS/s, worst of the 8 inputs
        (uW); the limit holds at tt
      - 240
-     - 54.8
-     - 48.6
-     - 62.3
+     - 49.1
+     - 43.6
+     - 55.9
      - schematic, extracted cmp_pair
      - convert
    * - power_stretch
      - the same, stretch (uW)
      - 120
-     - 54.8
+     - 49.1
      -
      -
      - schematic, extracted cmp_pair
@@ -376,7 +373,7 @@ new trip errors (model document).
    * - agree
      - model codes against transistor codes at the 8 DC inputs (LSB)
      - 1
-     - 0
+     - 1
      -
      -
      - model against schematic and extracted cmp_pair
@@ -385,7 +382,7 @@ new trip errors (model document).
      - largest difference of each amplify phase's residue from the model's prediction from that
        phase's input and digit, 8 DC inputs (mV)
      - 0.97
-     - 0.28
+     - 0.29
      -
      -
      - model against schematic and extracted cmp_pair
@@ -393,31 +390,31 @@ new trip errors (model document).
    * - sndr
      - SNDR for a -1 dBFS sine, 4096 conversions (dB); the noise is an estimate from .noise
      - 52 min
-     - 54.40
-     - 54.47
-     - 54.37
+     - 54.54
+     - 54.68
+     - 54.32
      - model
      - model
    * - sndr_stretch
      - the same, stretch (dB)
      - 54 min
-     - 54.40
-     - 54.47
-     - 54.37
+     - 54.54
+     - 54.68
+     - 54.32
      - model
      - model
    * - residue_gain
      - stage gain G of the model's die (seed 7)
      - 1.99 to 2.01
-     - 1.9975
-     - 1.9977
+     - 1.9981
+     - 1.9984
      - 2.0015
      - schematic, extracted cmp_pair
      - model, its residue run
    * - residue_gain_tt
      - the same, typical corner only
      - 1.99 to 2.01
-     - 1.9975
+     - 1.9981
      -
      -
      - schematic, extracted cmp_pair
@@ -425,9 +422,9 @@ new trip errors (model document).
    * - residue_dac_step
      - DAC step D of the model's die
      - 0.995 to 1.005
-     - 0.9991
-     - 0.9991
-     - 1.0002
+     - 0.9994
+     - 0.9994
+     - 0.9998
      - schematic, extracted cmp_pair
      - model, its residue run
    * - logic_bench
@@ -515,10 +512,10 @@ new trip errors (model document).
 
 The codes under mismatch sit at the limit of 2 LSB in two of the three seeds. The stage does not
 cancel its own offset, so a mismatch draw moves every code of a conversion by the same amount;
-the OTA's input pair and sinks are sized so that its offset spread is about 1.3 mV (converter
-offset design notes). The drawn comparator pair passes the kit's DRC deck and LVS in its own
+the OTA's input pair and sinks are sized so that its offset spread is about 1.2 mV (residue
+amplifier document). The drawn comparator pair passes the kit's DRC deck and LVS in its own
 sign-off configuration and occupies 3012 um2. The model's DNL and INL at the worst SNDR corner
-(main curves) are within +/-0.11 and +/-0.15 LSB.
+(main curves) are within +/-0.11 and +/-0.14 LSB.
 
 Changes from the published comparator
 -------------------------------------
@@ -583,8 +580,8 @@ from .noise and kT/C.
 .. image:: img/model_linearity.png
 
 DNL and INL of the model at the same corner, from the code histogram of a ramp of 65536
-conversions with the estimated noise, from the same command: DNL from -0.09 to +0.11 LSB and INL
-from -0.13 to +0.15 LSB.
+conversions with the estimated noise, from the same command: DNL from -0.10 to +0.11 LSB and INL
+from -0.13 to +0.14 LSB.
 
 .. image:: img/cmp_pair_layout.png
 

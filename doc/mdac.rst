@@ -189,27 +189,27 @@ negative input gives the mirrored step. settle.error_mv is the residue 400 ns af
 the residue 4.98 us after p2 rises. It is taken from the difference vector, because ngspice keeps
 only seven digits of a measure, and it is printed in mV although its values are microvolts.
 
-All figures come from the schematic, from ``signoff sim signoff/weytrip.toml settle --corner
-CORNER``.
+All figures come from the schematic, from the settle runs of the clean-clone sign-off run of
+commit d37f0aa that the README reports.
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
 held input (mV)                     499.82       499.86       499.74
-residue after 5 us (mV)             499.13       499.51       500.21
+residue after 5 us (mV)             499.13       499.53       500.21
 2 x held - VREF (mV)                499.64       499.72       499.49
-time to within 1 mV of final (ns)   201.3        179.1        214.9
-settle.error_mv at 400 ns (mV)      0.0055       0.0012       0.0084
-time per run (s)                    84           82           72
+time to within 1 mV of final (ns)   201.2        179.4        214.5
+settle.error_mv at 400 ns (mV)      0.0051       0.0011       0.0073
+time per run (s)                    92           92           90
 =================================== ============ ============ ============
 
 The residue is within 1 mV of its final value about 200 ns into the amplify phase, so the read at
 400 ns leaves about twice the time needed. The OTA's output branches carry 4 uA (residue amplifier
 document, section Signal path), which slows the step by 7 to 11 ns against the 6 uA of the
 earlier sizes (191.9, 172.4 and 204.1 ns), and with the sizes before those, 144.1, 130.6 and
-151.7 ns. The time per run comes from a run with eight simulations at once on a shared machine.
+151.7 ns. The time per run comes from the sign-off run, with eight simulations at once.
 
-The residue differs from twice the held input by -0.51 mV at tt, -0.20 mV at slow and +0.73 mV at
+The residue differs from twice the held input by -0.51 mV at tt, -0.19 mV at slow and +0.73 mV at
 fast, which is under 0.4 LSB. That static error is not part of the settle row.
 
 With the earlier OTA sizes the same bench was run once outside CI with ``--at vin=-0.5`` at tt,

@@ -72,31 +72,31 @@ Results
 -------
 
 The model bench of the sign-off configuration (``signoff run``, command bench model, one run a
-corner) gave, in the clean-clone CI run of commit 30b70b6 (the time per run is that of the command
+corner) gave, in the clean-clone CI run of commit d37f0aa (the time per run is that of the command
 bench's folder, its four decks in parallel):
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-model.sndr_db (dB)                  54.40        54.47        54.37
-trip errors hi, lo (mV)             -8.4, +3.9   +1.0, -9.4   -3.5, +1.2
-least OTA gain (dB)                 69.1         68.5         69.4
-G                                   1.99754      1.99769      2.00149
-D                                   0.99914      0.99906      1.00022
-Vos (mV)                            0.67         1.04         0.62
-OTA output noise, .noise (uV rms)   242          213          281
+model.sndr_db (dB)                  54.54        54.68        54.32
+trip errors hi, lo (mV)             -8.4, +5.8   +1.0, -9.4   -5.3, +1.2
+least OTA gain (dB)                 73.7         73.7         73.5
+G                                   1.99808      1.99844      2.00148
+D                                   0.99940      0.99938      0.99975
+Vos (mV)                            0.63         0.78         0.64
+OTA output noise, .noise (uV rms)   226          199          263
 input noise, 2kT/C (uV rms)         91           80           99
-residue noise (uV rms)              258          227          298
-time per run (s)                    131          137          131
+residue noise (uV rms)              244          215          281
+time per run (s)                    163          164          160
 =================================== ============ ============ ============
 
 The block figures are those of the die drawn with seed 7. The SNDR meets the specification's 52 dB
-and its 54 dB stretch at every corner, 0.4 to 0.5 dB below an ideal 9-bit quantiser (54.9 dB at -1
-dBFS), most of it from the estimated noise. The trip errors of this die (dvcm = 0) moved with the
-comparator's p1d change; in the run of commit ac7acb6 they were -8.4, +5.8, +4.7, -1.9 and -1.8,
--4.3 mV, and the SNDR 54.50, 54.50 and 54.45 dB. ``make model-plots``, run by hand after the
-sign-off run, gave the same SNDR at each corner, and at ff, the worst, a DNL from -0.09 to +0.11
-LSB and an INL from -0.13 to +0.15 LSB (plots below).
+and its 54 dB stretch at every corner, 0.2 to 0.6 dB below an ideal 9-bit quantiser (54.9 dB at -1
+dBFS), most of it from the estimated noise. In the run of commit 30b70b6, before the OTA's output
+stacks were redesigned, the least OTA gain of this die was 68.5 to 69.4 dB, the residue noise 227
+to 298 uV and the SNDR 54.40, 54.47 and 54.37 dB. ``make model-plots``, run by hand after the
+sign-off run, gave the same SNDR at each corner, and at ff, the worst, a DNL from -0.10 to +0.11
+LSB and an INL from -0.13 to +0.14 LSB (plots below).
 
 .. image:: img/model_spectrum.png
 

@@ -175,17 +175,16 @@ The start-up bench is described with the bias block.
 Results
 -------
 
-All figures come from the schematic, from ``signoff sim signoff/weytrip.toml gain stability settle
-startup noise --corner tt,slow,fast``. The gain rows at 1.08 V and 85 C come from the same command
-with ``--at vdd=1.08 --at temp=85``. Power is the average over the last cycle of the start-up
-bench.
+All figures come from the schematic, from the benches of the clean-clone sign-off run of commit
+d37f0aa that the README reports (gain, gain_hot_low_supply at 1.08 V and 85 C, stability,
+settle and startup). Power is the average over the last cycle of the start-up bench.
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
 gain.min_gain_db (dB)               74.2         74.1         73.9
 gain at midscale (dB)               75.6         75.9         75.1
-gain.min_gain_db at 1.08 V, 85 C    66.1         65.2         66.6
+gain.min_gain_db at 1.08 V, 85 C    66.1         65.3         66.6
 (dB)
 output common mode in phase 2 (V)   0.605        0.543        0.669
 the same at 1.08 V, 85 C (V)        0.543        0.541        0.545
@@ -194,7 +193,7 @@ differential pm in amplify (deg)    89.7         93.1         88.8
 amplify crossover (MHz)             4.2          4.9          4.0
 stability.cm_pm_deg (deg)           83.4 reset   79.7 reset   83.9 reset
 reset cm crossover (MHz)            7.3          8.5          6.3
-settle.error_mv (mV)                0.0055       0.0012       0.0084
+settle.error_mv (mV)                0.0051       0.0011       0.0073
 time to within 1 mV (ns)            201          179          215
 power (uW)                          28.3         25.4         31.3
 =================================== ============ ============ ============
@@ -240,8 +239,8 @@ the Sparse solver, because KLU breaks .noise. It also checks that the kit's poly
 their thermal noise in .noise. An rppd resistor and an ideal resistor of the same value are each
 driven alone, and noise.rppd_noise_ratio is the ratio of their integrated noise.
 
-The figures come from the schematic with the present sizes, from ``signoff sim
-signoff/weytrip.toml noise --corner tt,slow,fast``.
+The figures come from the schematic with the present sizes, from the noise deck that the model
+bench ran in the same sign-off run.
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast

@@ -43,15 +43,14 @@ commands (.ci/run), and prints the wall and CPU time of the whole run on its las
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 30b70b6 on
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d37f0aa on
 2026-12-26, on 8 cores, started as `env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=$(mktemp -d) bash .ci/run`,
 so with an empty HOME and the system's python3 (/usr/bin/python3, 3.13) first on PATH, and a copy
 of shared/ beside the clone. `make setup` made .venv and installed requirements.txt into it, and
 the run passed its tests. The figures are those of its `signoff run` reports
 (build/signoff/cmp_pair/report.json and build/signoff/weytrip/report.json, with
-build/signoff/weytrip/spec/values.csv). Later commits change documents and plots, and take one
-constant of weytrip/agree.py (VREF, the same 0.5 V) from weytrip/residue.py; they were checked
-with the tests, not with a whole CI run.
+build/signoff/weytrip/spec/values.csv). Later commits change documents and plots only; they were
+checked with the tests, not with a whole CI run.
 The comparator pair is simulated from its extracted layout in every bench that holds it (trip,
 decision, settle, startup, clkgen, convert, and the model's block runs): `signoff run` extracts
 build/layout/cmp_pair.gds and puts that netlist in the decks. The other blocks (ota, mdac, clkgen
@@ -66,26 +65,26 @@ signoff/weytrip.toml: all 35 row items passed and all 6 planted faults were caug
 
 | row | figure | source | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm, common mode stepped after the gates' release (mV) | extracted cmp_pair | 60 | 21.0 | 37.7 | 17.2 |
-| trip_lo | lower trip error, as trip_hi (mV) | extracted cmp_pair | 60 | 22.4 | 38.6 | 21.5 |
+| trip_hi | upper trip error, abs(mean) + 3 sigma over 40 seeds, worst dvcm, common mode stepped after the gates' release (mV) | extracted cmp_pair | 60 | 21.0 | 37.8 | 16.8 |
+| trip_lo | lower trip error, as trip_hi (mV) | extracted cmp_pair | 60 | 22.6 | 38.5 | 21.4 |
 | decision | lat to output, 5 mV beyond the trip, 20 fF (ns), both configurations | extracted cmp_pair | 3 | | 2.49 | |
-| gain | least OTA DC gain over +/-0.5 V (dB) | schematic ota, bias | 60 | 69.2 | 68.6 | 69.4 |
-| gain_low_supply | the same, fast process at 1.08 V and 85 C (dB) | schematic ota, bias | 60 | | | 61.7 |
-| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0027 | 0.0006 | 0.0004 |
-| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | schematic ota, bias | 60 | 73.6 | 67.2 | 74.0 |
-| stability_cm | worst common-mode phase margin (deg) | schematic ota, bias | 45 | 82.8 | 81.1 | 82.9 |
-| startup | end of supply ramp to every bias within 2% (us) | schematic, extracted cmp_pair | 10 | 1.49 | 1.49 | 1.49 |
+| gain | least incremental OTA DC gain over +/-0.5 V (dB) | schematic ota, bias | 60 | 74.2 | 74.1 | 73.9 |
+| gain_hot_low_supply | the same at 1.08 V and 85 C, with the corner's transistors and passives (dB) | schematic ota, bias | 60 | 66.1 | 65.3 | 66.6 |
+| settle | residue error 400 ns into amplify, full-scale step (mV) | schematic, extracted cmp_pair | 1 | 0.0051 | 0.0011 | 0.0073 |
+| stability_diff | worst differential phase margin of hold, amplify, reset (deg) | schematic ota, bias | 60 | 73.6 | 67.2 | 73.9 |
+| stability_cm | worst common-mode phase margin (deg) | schematic ota, bias | 45 | 83.4 | 79.7 | 83.9 |
+| startup | end of supply ramp to every bias within 2% (us) | schematic, extracted cmp_pair | 10 | 1.49 | 0 | 1.49 |
 | clock_order | least margin of the clock generator's edge order, p1d's release included (ns) | schematic, extracted cmp_pair | 0 (min) | 0.85 | 1.40 | 0.56 |
-| convert_tt, convert | worst code error at the 8 DC inputs (LSB) | schematic, extracted cmp_pair | 2 | 1 | 1 | 0 |
+| convert_tt, convert | worst code error at the 8 DC inputs (LSB) | schematic, extracted cmp_pair | 2 | 1 | 0 | 1 |
 | convert_midscale_fast | code error at +0.03418 V (LSB) | schematic, extracted cmp_pair | 2 | | | 0 |
 | convert_mismatch | code error at +0.03418 V, 3 mismatch seeds (LSB) | schematic, extracted cmp_pair | 2 | 2 | | |
 | digit_error_fast, digit_error | conversions that read the illegal digit (0, 1) | schematic, extracted cmp_pair | 0 | 0 | 0 | 0 |
-| power, power_stretch | analog blocks and clock generator at 100 kS/s, worst input (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 54.8 | 48.6 | 62.3 |
-| agree | model code against transistor code, 8 DC inputs (LSB) | model against schematic, extracted cmp_pair | 1 | 0 | | |
-| agree_residue | largest difference of each amplify phase's residue from the model's, 8 DC inputs (mV) | model against schematic, extracted cmp_pair | 0.97 | 0.28 | | |
-| sndr, sndr_stretch | SNDR, -1 dBFS sine, 4096 conversions (dB) | model | 52, 54 (min) | 54.40 | 54.47 | 54.37 |
-| residue_gain, residue_gain_tt | stage gain G of the model's die | schematic, extracted cmp_pair | 1.99 to 2.01 | 1.9975 | 1.9977 | 2.0015 |
-| residue_dac_step | DAC step D of the model's die | schematic, extracted cmp_pair | 0.995 to 1.005 | 0.9991 | 0.9991 | 1.0002 |
+| power, power_stretch | analog blocks and clock generator at 100 kS/s, worst input (uW) | schematic, extracted cmp_pair | 240, 120 (tt) | 49.1 | 43.6 | 55.9 |
+| agree | model code against transistor code, 8 DC inputs (LSB) | model against schematic, extracted cmp_pair | 1 | 1 | | |
+| agree_residue | largest difference of each amplify phase's residue from the model's, 8 DC inputs (mV) | model against schematic, extracted cmp_pair | 0.97 | 0.29 | | |
+| sndr, sndr_stretch | SNDR, -1 dBFS sine, 4096 conversions (dB) | model | 52, 54 (min) | 54.54 | 54.68 | 54.32 |
+| residue_gain, residue_gain_tt | stage gain G of the model's die | schematic, extracted cmp_pair | 1.99 to 2.01 | 1.9981 | 1.9984 | 2.0015 |
+| residue_dac_step | DAC step D of the model's die | schematic, extracted cmp_pair | 0.995 to 1.005 | 0.9994 | 0.9994 | 0.9998 |
 | logic_bench | failed checks of the logic bench around the model, 10752 conversions | RTL and model | 0 | 0 | | |
 | logic_code | codes unequal to floor((raw + 512) / 2) of the digits seen, 10753 conversions | RTL and model | 0 | 0 | | |
 | logic_reset | unknown outputs after reset in Icarus | RTL | 0 | 0 | | |
@@ -98,22 +97,24 @@ signoff/weytrip.toml: all 35 row items passed and all 6 planted faults were caug
 | flow_gate_reset, flow_gate_release | reset test on the routed netlist: unknown outputs, failed releases | routed netlist | 0 | 0 | | |
 
 The trip figures are the worst of dvcm = -0.1, 0 and +0.1 V at each corner. Against the previous
-clean-clone run (commit ac7acb6), where the common mode was held through the gates' reset and p1d
-ran beside p1db, trip_hi moved by -0.6, +13.1 and -1.9 mV and trip_lo by +3.0, +15.3 and +2.3 mV at
-tt, slow and fast, most of it from the common-mode step at slow and dvcm = +0.1 V; decision stayed
-at 2.49 ns, and clock_order gained the release of p1d at least 1 ns before phase 2 (comparator
-pair and clock generator documents). Power at slow and fast is printed by the convert bench but
-judged at tt only. The model's SNDR uses one die drawn from the kit's mismatch models with the
-fixed seed 7, and its noise is an estimate from .noise and kT/C (model document); its parameters
-at each corner:
+clean-clone run (commit 30b70b6), the OTA's output stacks and common-mode level were redesigned for
+the gain at 1.08 V and 85 C, and the bias block took the OTA's new unit devices (OTA and bias
+documents). The gain rows now take the least incremental gain at the ends of the range, which
+the earlier 0.1 V secant read up to 4 dB high at 1.08 V and 85 C. Power at tt fell from 54.8 to
+49.1 uW with the OTA's 4 uA output branches. The trip points moved by 0.4 mV at most, since vtail
+is unchanged within 0.6 mV, and the decision time and clock order stayed as they were. The convert
+codes at fast read 490 against 489 at +0.45605 V, 1 LSB where the earlier run read 0. Power at
+slow and fast is printed by the convert bench but judged at tt only. The model's SNDR uses one die
+drawn from the kit's mismatch models with the fixed seed 7, and its noise is an estimate from
+.noise and kT/C (model document); its parameters at each corner:
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| trip errors hi, lo (mV) | -8.4, +3.9 | +1.0, -9.4 | -3.5, +1.2 |
-| least OTA gain (dB) | 69.1 | 68.5 | 69.4 |
-| G, D | 1.99754, 0.99914 | 1.99769, 0.99906 | 2.00149, 1.00022 |
-| stage offset Vos (mV) | 0.67 | 1.04 | 0.62 |
-| input and residue noise (uV rms) | 91, 258 | 80, 227 | 99, 298 |
+| trip errors hi, lo (mV) | -8.4, +5.8 | +1.0, -9.4 | -5.3, +1.2 |
+| least OTA gain (dB) | 73.7 | 73.7 | 73.5 |
+| G, D | 1.99808, 0.99940 | 1.99844, 0.99938 | 2.00148, 0.99975 |
+| stage offset Vos (mV) | 0.63 | 0.78 | 0.64 |
+| input and residue noise (uV rms) | 91, 244 | 80, 215 | 99, 281 |
 
 The flow rows count no density findings: the kit's KLayout deck reports 15 of its whole-chip
 density rules on the 139 um block, which only the chip around it can meet (sequencer document).
@@ -136,42 +137,40 @@ last file), with 8 runs at once:
 
 | bench | runs | time per run | what one run is |
 |---|---|---|---|
-| trip | 360 | 6.7 s mean, 10.7 s most | both trip points of one seed, 8 to 12 clocked decisions |
-| decision | 1 | 10.7 s | both comparators, both signs, at slow |
-| gain | 4 | 21 s | input staircase over +/-0.5 V |
-| settle | 3 | 63 s | power-up, four cycles, 5 us amplify phase |
-| stability | 3 | 3.6 s | three AC loops with Tian's probe |
-| startup | 3 | 73 s | 10 us supply ramp with the clock running |
-| clkgen | 3 | 46 s | clock generator with its real loads, two cycles |
-| convert | 24 | 157 s mean (152 at slow, 158 at fast, 162 at tt), 170 s most | whole converter, one DC input, one conversion after power-up |
-| convert, mismatch seeds | 3 | 212 s mean, 232 s most | the same with the kit's mismatch models |
-| convert's agreement (post) | 8 | 108 s in the run that makes the block runs, the other seven waiting 36 to 109 s for it | trip, gain and residue decks in parallel, once a sign-off run, then the model at each input |
-| model | 3 | 131 to 137 s | trip, gain, residue and noise decks in parallel, then the model on the sine |
+| trip | 360 | 8.9 s mean, 14.8 s most | both trip points of one seed, 8 to 12 clocked decisions |
+| decision | 1 | 12.3 s | both comparators, both signs, at slow |
+| gain | 6 | 29 s | input staircase over +/-0.5 V, 10 mV steps over the last 20 mV of each end |
+| settle | 3 | 91 s | power-up, four cycles, 5 us amplify phase |
+| stability | 3 | 5.0 s | three AC loops with Tian's probe |
+| startup | 3 | 102 s | 10 us supply ramp with the clock running |
+| clkgen | 3 | 57 s | clock generator with its real loads, two cycles |
+| convert | 24 | 240 s mean (241 at tt, 242 at slow, 237 at fast), 255 s most | whole converter, one DC input, one conversion after power-up |
+| convert, mismatch seeds | 3 | 205 s mean, 210 s most | the same with the kit's mismatch models |
+| convert's agreement (post) | 8 | 42 to 152 s | trip, gain and residue decks in parallel, once a sign-off run, then the model at each input |
+| model | 3 | 160 to 164 s | trip, gain, residue and noise decks in parallel, then the model on the sine |
 | logic | 1 | under 1 s | Icarus reset test and the logic bench |
-| flow | 1 | 242 s | the sequencer through the stock OpenROAD flow on 2 cores, the kit's maximal DRC deck and LVS, and the logic bench and reset test on the routed netlist |
-| planted faults | 6 | 194 s for all six | each in a copy of the project, one item rerun |
+| flow | 1 | 237 s | the sequencer through the stock OpenROAD flow on 2 cores, the kit's maximal DRC deck and LVS, and the logic bench and reset test on the routed netlist |
+| planted faults | 6 | 208 s for all six | each in a copy of the project, one item rerun |
 
 The decision row of signoff/cmp_pair.toml runs the same deck once more in that configuration.
-Two benches miss their budget per run. The trip bench takes 6.7 s on average against 5 s, although
-its bisection stops at a 1.9 mV bracket and its marker and operating point were cut (comparator
-pair design notes). The agreement's block runs take 108 s against 1 minute, because the residue
-deck alone takes about 100 s (power-up, four cycles for the OTA's common mode to settle, and two
-chains of amplify phases); they now run once a sign-off run, not once an input. The convert bench
-takes 157 s on average against 3 minutes, and the model just over 2 minutes a corner.
+The trip bench misses its budget of 5 s a run, the convert bench its 3 minutes and the model its
+2 minutes, on this machine. The trip bench's bisection stops at a 1.9 mV bracket, and its marker
+and operating point were cut (comparator pair design notes). The agreement's block runs are made
+once a sign-off run, not once an input, because the residue deck alone takes over 100 s.
 
-The whole of .ci/run took 24.0 minutes (1442.5 s) on 8 cores and 149.4 CPU-minutes (8876 s user
-and 87 s system time of every process, simulators and the flow included), within the 25 minutes
-and 150 CPU-minutes that CI allows, with 0.6 CPU-minutes to spare. Machines of one kind differ
-by up to 1.8 times in speed, so the same run may take up to 43 minutes and 269 CPU-minutes on a
-slower one. On 2 cores the 149.4 CPU-minutes take at least 75 minutes here, and up to about
-135 minutes on a slow machine, beyond CI's 120. A clean-clone run of commit 7308185 took
-48.1 minutes and 312 CPU-minutes on another machine of this kind, where this README then gave
-28.1 minutes and 179.7 CPU-minutes for the same circuits. The cuts since then: the
-agreement's block runs once a sign-off run in place of once a tt input (about 14 CPU-minutes),
-the convert bench's earlier start and 20 ns maximum step, kept only where every code, flag and
-power stayed within its printed resolution (converter design notes), the trip bench's slower
-marker and shorter operating point, and the two faults of the top level aimed at one conversion
-at fast, where no agreement runs.
+The whole of .ci/run took 31.6 minutes (1897.6 s) on 8 cores and 204.4 CPU-minutes (12155 s user
+and 107 s system time of every process, simulators and the flow included). That is over the
+25 minutes and 150 CPU-minutes that CI allows. The work did not grow by that much: against the
+previous clean-clone run (commit 30b70b6, 24.0 minutes and 149.4 CPU-minutes on another machine of
+this kind), the gain bench has two more runs and 4 us more a run, about 2 CPU-minutes, and the
+trip bench's operating point takes half as many steps. In this run each bench took 1.15 to
+1.53 times as long a run as in that one. In a side-by-side of the convert bench at fast, two runs at a time, the
+nominal run of commit 4956f3e (before this change) took 204 s and that of the present circuits
+406 s, and their three mismatch samples 263 to 474 s and 203 to 465 s, while the nominal runs'
+time points (14,055 and 14,062) match to 0.05%. So this machine ran slower than the earlier one,
+and unevenly. Machines of one kind differ by up to 1.8 times in speed, so the same run may take up to 57 minutes and
+368 CPU-minutes on a slower one. On 2 cores the 204.4 CPU-minutes take at least 102 minutes
+here, and about 184 minutes on a slow machine, beyond CI's 120.
 
 ## Planted faults
 
@@ -187,7 +186,7 @@ rerun stays short.
 | dac_selects_a_cycle_late | the sequencer starts its DAC selects one cycle late, while its RSD sum still counts the first digit | logic_bench | caught, 15184 failed checks |
 | swapped_comparator_reference | vrefp and vrefn swapped at the comparator pair in the top | digit_error_fast | caught, 1 |
 | swapped_dac_selects | dp and dn swapped at the mdac in the top | convert_midscale_fast | caught, 46 LSB |
-| small_feedback_caps_bank_a | bank A's feedback capacitors drawn 12.6 um square instead of 12.86 um, so its stage gain and DAC step are about 2% high | residue_gain_tt (the model bench's fit at tt) | caught, G = 2.018 |
+| small_feedback_caps_bank_a | bank A's feedback capacitors drawn 12.6 um square instead of 12.86 um, so its stage gain and DAC step are about 2% high | residue_gain_tt (the model bench's fit at tt) | caught, G = 2.019 |
 
 The two circuit faults that the specification asks for are swapped_dac_selects and
 small_feedback_caps_bank_a; the second moves a figure of the model (its stage gain). The two faults
