@@ -292,24 +292,24 @@ residue.fit_error_mv      largest distance of a point from the fitted line (mV)
 ========================= ============================================================
 
 ``make residue CORNER=tt`` runs the bench by hand and prints the points and the fit. The figures
-below come from ``signoff sim signoff/weytrip.toml model residue --corner tt,slow,fast -j 6``,
-with the schematic blocks at their present sizes and the extracted comparator pair, without
-mismatch.
+below come from ``signoff sim signoff/weytrip.toml residue --corner tt,slow,fast -j 3``, with
+the schematic blocks at their present sizes and the extracted comparator pair, without mismatch.
 
 =================================== ============ ============ ============
 figure                              tt           slow         fast
 =================================== ============ ============ ============
-G                                   1.9979       1.9981       2.0010
-D                                   0.99938      0.99932      1.0002
-Vos (mV)                            +0.003       -0.002       -0.022
+G                                   1.9985       1.9988       2.0011
+D                                   0.99964      0.99961      0.99989
+Vos (mV)                            +0.001       -0.000       -0.045
 points                              6            6            6
-fit error (mV)                      0.090        0.089        0.247
-time per run (s)                    101          104          102
+fit error (mV)                      0.091        0.061        0.250
+time per run (s)                    172          177          173
 =================================== ============ ============ ============
 
-G is 0.1% below 2 at tt and slow. At fast it is 0.05% above 2, and the points scatter by up to
-0.25 mV about the fitted line, against 0.09 mV at tt. The times per run are those of the run
-folders, with the model's runs beside them. A run at tt alone on one thread (``make residue
+G is 0.06 to 0.08% below 2 at tt and slow. At fast it is 0.05% above 2, and the points scatter
+by up to 0.25 mV about the fitted line, against 0.09 mV at tt. The times per run are those of
+the run folders, three runs at once on the machine of the README's latest CI run, which ran
+slower than the earlier one (README). A run at tt alone on one thread (``make residue
 CORNER=tt``, with the earlier OTA sizes) took 98 s, about 9 s for each of the eleven clock cycles.
 Six in ten time points fall within 100 ns after a clk edge, where the clock generator, the select
 latches and the comparators switch, and the rest are the 2 ns steps between. The first four
@@ -327,8 +327,9 @@ Mismatch
 
 ``make residue-mismatch`` runs the bench with 10 fixed mismatch seeds at tt and at slow (``signoff
 sim signoff/weytrip.toml residue --corner tt,slow --samples 10``) and prints each seed's fit and
-the spread. The figures come from the schematic blocks at their present sizes with the extracted
-comparator pair.
+the spread. The figures come from the schematic blocks with the extracted comparator pair, with
+the OTA and bias block as they were before the OTA's output branches went to 4 uA and the bias
+block took its present unit devices. They were not run again since.
 
 ======= ===== ======= ======= ======= ======= ========= ========= ==============
 corner  seeds mean G  sigma G mean D  sigma D mean Vos  sigma Vos largest fit
