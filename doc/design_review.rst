@@ -318,4 +318,4 @@ result where it has run, and says where that test does not exist yet.
        hidden by a 0.1 V secant.
      - high
      - Weak-inversion PMOS units, 4 uA output branches, centred common mode.
-     - Row gain_hot_low_supply, 65.2 dB.
+     - Row gain_hot_low_supply, 65.3 dB.

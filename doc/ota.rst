@@ -23,8 +23,8 @@ The output branches carry less than the input pair, so each output's resistance 
 input pair's gm, and the PMOS stack runs in weak inversion. At 1.08 V and 85 C the two stacks of
 an output share 0.58 V at the ends of the +/-0.5 V range, and the saturation voltage of every
 device there is 0.13 to 0.14 V. The PMOS source and cascode units (10 and 16 um per uA) keep the
-PMOS stack's gm/gds at 46 to 48 with 0.15 and 0.14 V across them, where the narrower units of the
-first design had 12.
+gm/gds of both PMOS devices at 46 to 48 with 0.15 and 0.14 V across them, where the cascode of the
+first design had 12 with 0.11 V.
 
 The stage does not cancel the OTA's input offset, so the input pair and the sinks are sized for
 it. The sinks are 4u long, with the area of six and four units. The sigma of the input offset is
@@ -40,8 +40,9 @@ compares its folding node with fold_reference and drives the cascode gate. The P
 the folding level of 0.13 to 0.2 V, and its long narrow devices keep a large Vgs so that the boost
 output can rise to the 0.4 to 0.6 V that the cascode gate needs. fold_reference comes from the
 replica M14 over M15, so vbnc sets the folding level rather than driving the cascode gates
-directly. The boost loop has a gain of about 14 at the low end of the range at 85 C, and the NMOS
-cascode of the low output runs with 0.09 to 0.10 V across it there.
+directly. At the low end of the range at ss, 1.08 V and 85 C the boost amplifier has a gain of
+15 and the NMOS cascode of the low output runs with 0.09 V across it (gain bench, with the boost
+levels read at the two outermost levels).
 
 C7 and C8 (0.39 pF each) load the outputs. They hold the phase margin of the hold configuration,
 where the OTA sees only the comparators, against the poles of the folding nodes. They lower the
@@ -56,9 +57,9 @@ vrefn on the output side and vbn on the gate side. In phase 1 they are switched 
 The outputs are shorted then, so the differential charge of the refresh caps never reaches the
 amplify phase. In steady state the output common mode is (vrefp + vrefn)/2 plus the difference
 between cmfb and vbn, plus the charge that the switches on the cmfb side leave on cmfb and on the
-refresh caps, divided by 0.2 pF. The sinks share the bias block's unit, so cmfb stays within 2 mV
+refresh caps, divided by 0.2 pF. The sinks share the bias block's unit, so cmfb stays within 5 mV
 of vbn, and the four cmfb-side switches are 0.3u / 0.13u, so their charge moves the common mode by
-only a few millivolts. The phase-2 output common mode lies within 5 mV of vdda/2 at 1.08 V and
+only a few millivolts. The phase-2 output common mode lies within 7 mV of vdda/2 at 1.08 V and
 within 11 mV at 1.32 V, over tt, ss and ff from -40 to 85 C. Each phase 1 halves the remaining
 common-mode error, because the refresh caps equal the sense caps.
 

@@ -159,7 +159,7 @@ Fix: row 5 of the table. The PMOS cascode unit is 16 um per uA and the source un
 per uA, so both run in weak inversion, and M8 of the bias block (5u / 4u) splits the upper stack
 evenly. The output branches carry 4 uA and the sinks 10 uA, six units fixed and four under cmfb.
 The bias block's sink unit is the OTA's (2u fingers at l=4u), the tail is 11.5 units, and the four
-cmfb-side switches are 0.3u / 0.13u. The phase-2 output common mode now sits within 5 mV of vdda/2 at
+cmfb-side switches are 0.3u / 0.13u. The phase-2 output common mode now sits within 7 mV of vdda/2 at
 1.08 V and within 11 mV at 1.32 V. These switches pass only cmfb and vbn, 0.2 to 0.4 V, so the dead band
 that set L = 0.3u elsewhere does not apply to them.
 
