@@ -41,8 +41,8 @@ the folding level of 0.13 to 0.2 V, and its long narrow devices keep a large Vgs
 output can rise to the 0.4 to 0.6 V that the cascode gate needs. fold_reference comes from the
 replica M14 over M15, so vbnc sets the folding level rather than driving the cascode gates
 directly. At the low end of the range at ss, 1.08 V and 85 C the boost amplifier has a gain of
-15 and the NMOS cascode of the low output runs with 0.09 V across it (gain bench, with the boost
-levels read at the two outermost levels).
+15 and the NMOS cascode of the low output runs with 0.09 V across it (a copy of the gain bench
+that also reads the boost and folding levels, run outside signoff).
 
 C7 and C8 (0.39 pF each) load the outputs. They hold the phase margin of the hold configuration,
 where the OTA sees only the comparators, against the poles of the folding nodes. They lower the
