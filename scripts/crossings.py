@@ -48,12 +48,13 @@ def figures(run):
     logs = [run / "run.log", run / "post.log"]
     if not logs[0].exists():
         raise Missing(f"no run in {run}")
+    texts = [log.read_text(errors="replace") for log in filter(Path.exists, logs)]
     # an aborted transient still runs the deck's control block, which then prints figures of the
     # part before the stop
-    if ABORTED.search(logs[0].read_text(errors="replace")):
+    if ABORTED.search(texts[0]):
         raise Missing(f"{run}: {stopped(run)}")
-    for log in filter(Path.exists, logs):
-        for line in log.read_text(errors="replace").split("\n"):
+    for text in texts:
+        for line in text.split("\n"):
             match = VALUE.match(line)
             if match:
                 try:

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from weytrip.ngspice import measured
+
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "gain.sp"
 A0 = 10 ** (70 / 20)
 END_GAIN = 1000.0
@@ -43,8 +45,7 @@ def run_bench(tmp_path, c, sign=1):
             + "vdda vdda 0 1.2\nxota outp outn sump sumn stair stage\n" + control + "\n.end\n")
     (tmp_path / "gain.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "gain.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+.\deE]+)\s*$", done.stdout))
-    return {name: float(value) for name, value in figures.items()}
+    return lambda name: measured(done.stdout, name, "the gain bench's control block")
 
 
 def end_coefficient(end_gain):
@@ -52,24 +53,24 @@ def end_coefficient(end_gain):
 
 
 def test_least_gain_is_the_incremental_gain_at_the_end_of_the_range(tmp_path):
-    figures = run_bench(tmp_path, end_coefficient(END_GAIN))
-    assert figures["min_gain_db"] == pytest.approx(60.0, abs=0.05)
-    assert figures["upper_end_db"] == pytest.approx(60.0, abs=0.05)
-    assert figures["lower_end_db"] == pytest.approx(60.0, abs=0.05)
+    figure = run_bench(tmp_path, end_coefficient(END_GAIN))
+    assert figure("min_gain_db") == pytest.approx(60.0, abs=0.05)
+    assert figure("upper_end_db") == pytest.approx(60.0, abs=0.05)
+    assert figure("lower_end_db") == pytest.approx(60.0, abs=0.05)
     # the secant over the last 10 mV reads the gain at 0.495 V, 0.24 dB higher
     secant = 20 * math.log10(1 / (1 / A0 + 5 * end_coefficient(END_GAIN) * 0.495 ** 4))
-    assert figures["upper_step_db"] == pytest.approx(secant, abs=0.05)
-    assert figures["middle_db"] == pytest.approx(70.0, abs=0.05)
+    assert figure("upper_step_db") == pytest.approx(secant, abs=0.05)
+    assert figure("middle_db") == pytest.approx(70.0, abs=0.05)
 
 
 def test_half_the_gain_reads_6_db_lower(tmp_path):
-    figures = run_bench(tmp_path, end_coefficient(END_GAIN / 2))
-    assert figures["min_gain_db"] == pytest.approx(60.0 - 20 * math.log10(2), abs=0.05)
+    figure = run_bench(tmp_path, end_coefficient(END_GAIN / 2))
+    assert figure("min_gain_db") == pytest.approx(60.0 - 20 * math.log10(2), abs=0.05)
 
 
 def test_inverted_input_gives_the_same_magnitude(tmp_path):
-    figures = run_bench(tmp_path, end_coefficient(END_GAIN), sign=-1)
-    assert figures["min_gain_db"] == pytest.approx(60.0, abs=0.05)
+    figure = run_bench(tmp_path, end_coefficient(END_GAIN), sign=-1)
+    assert figure("min_gain_db") == pytest.approx(60.0, abs=0.05)
 
 
 def test_bench_without_its_control_block_fails(tmp_path):
